@@ -2,8 +2,8 @@
 .subckt bitcell BL BLB WL VDDA SL VSS
 
 * cross-coupled pair
-XPU1 Q QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
-XPU2 QB Q VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+XPU1 Q QB VDDA VDDA sg13_lv_pmos w=0.15u l=2u
+XPU2 QB Q VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 XPD1 Q QB SL VSS sg13_lv_nmos w=0.30u l=0.13u
 XPD2 QB Q SL VSS sg13_lv_nmos w=0.30u l=0.13u
 

@@ -1,0 +1,50 @@
+# pawretain-sram
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export TMPDIR ?= /tmp
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all seq netlists benches tables test sim check clean
+
+all: seq netlists benches
+
+# sequencer: Yosys into kit cells, then SPICE by pin name
+build/seq/pawretain_seq.json: rtl/pawretain_seq.sv rtl/synth.tcl
+	mkdir -p build/seq
+	yosys -q -c rtl/synth.tcl -l build/seq/synth.log
+
+ip/seq.sp: build/seq/pawretain_seq.json scripts/gen_seq_spice.py
+	$(PYTHON) scripts/gen_seq_spice.py --netlist $< --output $@
+
+seq: ip/seq.sp
+
+# regular netlists and generated benches
+netlists:
+	$(PYTHON) scripts/gen_netlists.py
+
+benches:
+	$(PYTHON) scripts/gen_rw_bench.py
+	$(PYTHON) scripts/gen_read_bench.py
+
+tables:
+	$(PYTHON) tables/sweep.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the whole macro at typical
+sim: all
+	signoff sim signoff/pawretain.toml rw_unique --corner tt
+
+# what CI runs
+check: all
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config -j $(JOBS)"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""Read-write benches of the whole macro"""
+import argparse
+import pathlib
+
+PERIOD_NS = 10.0
+EDGE_NS = 0.1
+SETUP_NS = 3.0
+STROBE_NS = 4.5
+RESET_CYCLES = 2
+WORD_BITS = 16
+ADDRESS_BITS = 4
+STEP_PS = 50
+
+# every address bit changes between the two words of each pair (0111 to 1000, 0011 to 1100)
+COMPLEMENT_ORDER = [0, 15, 7, 8, 3, 12, 1, 14, 2, 13, 4, 11, 5, 10, 6, 9]
+
+
+class Write:
+    def __init__(self, address, data):
+        self.address, self.data = address, data
+
+
+class Read:
+    def __init__(self, address, group="main"):
+        self.address, self.group = address, group
+
+
+class Idle:
+    pass
+
+
+def rise_ns(cycle):
+    """CLK rise that registers cycle number `cycle` (cycles count from 0 after reset)."""
+    return (RESET_CYCLES + cycle) * PERIOD_NS + PERIOD_NS / 2
+
+
+def check_operation(operation):
+    if isinstance(operation, Idle):
+        return
+    if not isinstance(operation, (Write, Read)):
+        raise TypeError(f"unknown operation {operation!r}")
+    if not 0 <= operation.address < 2 ** ADDRESS_BITS:
+        raise ValueError(f"address {operation.address} out of range")
+    if isinstance(operation, Write) and not 0 <= operation.data < 2 ** WORD_BITS:
+        raise ValueError(f"data {operation.data:#x} out of range")
+
+
+def strobes(operations):
+    """Expected words of every read: (strobe time in ns, expected word, group).
+
+    A read registered at one CLK rise has Q valid after the next rise, which ends it."""
+    memory = {}
+    result = []
+    for cycle, operation in enumerate(operations):
+        check_operation(operation)
+        if isinstance(operation, Write):
+            memory[operation.address] = operation.data
+        elif isinstance(operation, Read):
+            if operation.address not in memory:
+                raise ValueError(f"read of address {operation.address} before any write")
+            result.append((rise_ns(cycle + 1) + STROBE_NS, memory[operation.address], operation.group))
+    return result
+
+
+def input_levels(operations):
+    """Level of each macro input for each cycle, as 0 or 1."""
+    names = ["CE", "WE"] + [f"A{bit}" for bit in range(ADDRESS_BITS)] + [f"D{bit}" for bit in range(WORD_BITS)]
+    levels = {name: [] for name in names}
+    for operation in operations:
+        check_operation(operation)
+        active = not isinstance(operation, Idle)
+        write = isinstance(operation, Write)
+        address = operation.address if active else 0
+        data = operation.data if write else None
+        levels["CE"].append(int(active))
+        levels["WE"].append(int(write))
+        for bit in range(ADDRESS_BITS):
+            levels[f"A{bit}"].append((address >> bit) & 1)
+        for bit in range(WORD_BITS):
+            # data inputs hold their last value outside writes
+            previous = levels[f"D{bit}"][-1] if levels[f"D{bit}"] else 0
+            levels[f"D{bit}"].append((data >> bit) & 1 if write else previous)
+    return levels
+
+
+def pwl(levels, first_change_ns):
+    """PWL points (time ns, level 0/1) that move to levels[k] at first_change_ns + k * PERIOD_NS."""
+    points = [(0.0, levels[0])]
+    current = levels[0]
+    for index, level in enumerate(levels):
+        if level != current:
+            start = first_change_ns + index * PERIOD_NS
+            points += [(start, current), (start + EDGE_NS, level)]
+            current = level
+    return points
+
+
+def clock_points(cycles):
+    points = [(0.0, 0)]
+    for cycle in range(-RESET_CYCLES, cycles + 2):
+        rise = rise_ns(cycle)
+        if rise <= 0:
+            continue
+        points += [(rise, 0), (rise + EDGE_NS, 1), (rise + PERIOD_NS / 2, 1), (rise + PERIOD_NS / 2 + EDGE_NS, 0)]
+    return points
+
+
+def pwl_source(name, node, points):
+    words = [f"{time:g}n {{vdd}}" if level else f"{time:g}n 0" for time, level in points]
+    lines = [f"V{name} {node} 0 PWL("]
+    for word in words:
+        if len(lines[-1]) + len(word) > 95:
+            lines.append("+")
+        lines[-1] += " " + word
+    lines[-1] += " )"
+    return "\n".join(lines)
+
+
+def stimulus(operations):
+    cycles = len(operations)
+    text = ["* stimulus through kit buffers on the bench supply"]
+    text.append(pwl_source("CLK_SRC", "clk_src", clock_points(cycles)))
+    text.append("XBCLK CLK clk_src VB 0 sg13g2_buf_8")
+    reset = [(0.0, 0), (rise_ns(0) - PERIOD_NS - SETUP_NS, 0), (rise_ns(0) - PERIOD_NS - SETUP_NS + EDGE_NS, 1)]
+    text.append(pwl_source("RST_SRC", "rst_src", reset))
+    text.append("XBRST RST_N rst_src VB 0 sg13g2_buf_2")
+    for name, levels in input_levels(operations).items():
+        text.append(pwl_source(f"{name}_SRC", f"{name.lower()}_src", pwl(levels, rise_ns(0) - SETUP_NS)))
+        text.append(f"XB{name} {name} {name.lower()}_src VB 0 sg13g2_buf_2")
+    return "\n".join(text)
+
+
+def checks(reads, figure="correct_bits", groups=("main",)):
+    """Control lines that count strobed Q bits equal to the expected words."""
+    lines = [f"let {figure} = 0"]
+    for time_ns, word, group in reads:
+        if group not in groups:
+            continue
+        index = round(time_ns * 1000 / STEP_PS)
+        for bit in range(WORD_BITS):
+            compare = "gt" if (word >> bit) & 1 else "lt"
+            lines.append(f"let {figure} = {figure} + (v(q{bit})[{index}] {compare} vhalf)")
+    return lines
+
+
+def stop_ns(operations):
+    return rise_ns(len(operations)) + PERIOD_NS
+
+
+def deck(title, operations, extra_groups=()):
+    reads = strobes(operations)
+    main = sum(1 for read in reads if read[2] == "main")
+    text = [f"* {title}", "* generated by scripts/gen_rw_bench.py; do not edit", ".include ../ip/pawretain_sram.sp", ""]
+    text += ["* supplies", "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}", "VVSSH VSSH 0 {vssh}", "VBENCH VB 0 {vdd}", ""]
+    text += ["* macro", "XDUT CLK RST_N CE WE A0 A1 A2 A3"
+             + "".join(f" D{bit}" for bit in range(WORD_BITS)) + "\n+" + "".join(f" Q{bit}" for bit in range(WORD_BITS))
+             + " VDD VDDA 0 VSSH pawretain_sram", ""]
+    text += ["* output loads"] + [f"XQL{bit} QL{bit} Q{bit} VB 0 sg13g2_inv_1" for bit in range(WORD_BITS)] + [""]
+    text.append(stimulus(operations))
+    text += ["", ".csparam vhalf={vdd/2}", ".control"]
+    text.append("save " + " ".join(f"v(q{bit})" for bit in range(WORD_BITS)))
+    text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n")
+    text.append("linearize")
+    text += checks(reads)
+    text.append('echo "correct_bits = $&correct_bits"')
+    text.append(f'echo "read_bits = {main * WORD_BITS}"')
+    for group in extra_groups:
+        count = sum(1 for read in reads if read[2] == group)
+        text += checks(reads, f"{group}_bits", (group,))
+        text.append(f'echo "{group}_bits = $&{group}_bits"')
+        text.append(f'echo "{group}_total = {count * WORD_BITS}"')
+    text += [".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def checkerboard_operations():
+    operations = []
+    for pattern in (0x5555, 0xAAAA):
+        for address in COMPLEMENT_ORDER:
+            # alternate rows start with the other phase, so the array holds a checkerboard
+            operations.append(Write(address, pattern if address % 2 == 0 else pattern ^ 0xFFFF))
+        operations += [Read(address) for address in COMPLEMENT_ORDER]
+    return operations
+
+
+def unique_word(address):
+    return ((address * 0x1111) ^ (0x8421 << (address % 4)) ^ 0x0F0F * (address % 2)) & 0xFFFF
+
+
+def unique_operations():
+    operations = []
+    for invert in (0, 0xFFFF):
+        for address in COMPLEMENT_ORDER:
+            operations.append(Write(address, unique_word(address) ^ invert))
+        operations += [Read(address) for address in COMPLEMENT_ORDER]
+
+    # same-row repeats, write then read of one word
+    operations += [Read(5, "case"), Read(5, "case"), Write(5, 0x1234), Read(5, "case"),
+                   Write(5, 0xEDCB), Write(5, 0x0FF0), Read(5, "case")]
+
+    # write data must not reach a row whose write is still open
+    operations += [Write(0, 0x5555), Write(15, 0xAAAA), Read(0, "case"), Read(15, "case")]
+
+    # read, idle, read; read, write, read
+    operations += [Read(7, "case"), Idle(), Read(7, "case"), Idle(), Idle(), Read(8, "case"),
+                   Write(9, 0xC3C3), Read(7, "case"), Read(9, "case")]
+    return operations
+
+
+def power_operations():
+    """Rows 0, 2, .. 14 written first; then alternating writes of new data to odd rows and reads of even rows."""
+    setup = [Write(address, unique_word(address)) for address in range(0, 16, 2)]
+    window = []
+    for step, (odd, even) in enumerate(zip(range(1, 16, 2), range(0, 16, 2))):
+        window += [Write(odd, unique_word(odd) ^ (0xFFFF if step % 2 else 0x5A5A)), Read(even)]
+    return setup, window
+
+
+def power_deck():
+    setup, window = power_operations()
+    operations = setup + window + [Idle()]
+    reads = strobes(operations)
+    start = rise_ns(len(setup))
+    stop = rise_ns(len(setup) + len(window))
+    groups = ["SEQ", "SLSW", "ROWDRV", "ROW", "COLPRE", "SA"]
+    text = ["* power: alternating reads and writes at 100 MHz",
+            "* generated by scripts/gen_rw_bench.py; do not edit",
+            ".include power_macro.sp", ""]
+    text += ["* supplies, one a block group"] + [f"VVDD_{group} VDD_{group} 0 {{vdd}}" for group in groups]
+    text += ["VVDDA VDDA 0 {vdd}", "VVSSH VSSH 0 {vssh}", "VBENCH VB 0 {vdd}", ""]
+    text += ["* macro", "XDUT CLK RST_N CE WE A0 A1 A2 A3"
+             + "".join(f" D{bit}" for bit in range(WORD_BITS)) + "\n+" + "".join(f" Q{bit}" for bit in range(WORD_BITS))
+             + "\n+" + "".join(f" VDD_{group}" for group in groups) + " VDDA 0 VSSH pawretain_sram_split", ""]
+    text += ["* output loads"] + [f"XQL{bit} QL{bit} Q{bit} VB 0 sg13g2_inv_1" for bit in range(WORD_BITS)] + [""]
+    text.append(stimulus(operations))
+    text += ["", ".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", ".csparam vsource={vssh}", ".control"]
+    supplies = [f"VVDD_{group}" for group in groups] + ["VVDDA", "VVSSH"]
+    text.append("save " + " ".join(f"v(q{bit})" for bit in range(WORD_BITS)) + " "
+                + " ".join(f"i({source.lower()})" for source in supplies))
+    text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n")
+    names = [group.lower() for group in groups] + ["cells", "vssh"]
+    for name, source in zip(names, supplies):
+        text.append(f"meas tran i_{name} avg i({source.lower()}) from={start:g}n to={stop:g}n")
+    for name in names[:-1]:
+        # a supply source's current is negative while it delivers power
+        text.append(f"let {name}_uw = -i_{name} * vsupply * 1e6")
+    text.append("let vssh_uw = abs(i_vssh * vsource) * 1e6")
+    text.append("let total_uw = " + " + ".join(f"{name}_uw" for name in names))
+    for name in names + ["total"]:
+        text.append(f'echo "{name}_uw = $&{name}_uw"')
+    text.append("linearize " + " ".join(f"v(q{bit})" for bit in range(WORD_BITS)))
+    text += checks(reads)
+    text.append('echo "correct_bits = $&correct_bits"')
+    text.append(f'echo "read_bits = {len(reads) * WORD_BITS}"')
+    text += [".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--root", default=pathlib.Path(__file__).resolve().parent.parent, type=pathlib.Path)
+    args = parser.parse_args()
+    benches = args.root / "benches"
+    outputs = {
+        "rw_checker.sp": deck("rw_checker: checkerboard and inverse, every address bit changing", checkerboard_operations()),
+        "rw_unique.sp": deck("rw_unique: a unique word an address and its inverse, repeats and ordering cases",
+                             unique_operations(), extra_groups=("case",)),
+        "power.sp": power_deck(),
+    }
+    for name, text in outputs.items():
+        (benches / name).write_text(text)
+        print(f"wrote benches/{name}")
+
+
+if __name__ == "__main__":
+    main()

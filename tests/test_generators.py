@@ -1,0 +1,108 @@
+"""Netlist and bench generators"""
+import sys
+import pathlib
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+
+import gen_netlists  # noqa: E402
+import gen_rw_bench as rw  # noqa: E402
+
+
+# decode wiring
+def test_decode_ports_route_zero_bits_from_complement_lines():
+    assert gen_netlists.decode_ports(5) == ["AT0", "AC1", "AT2", "AC3", "AC0", "AT1", "AC2", "AT3"]
+    assert gen_netlists.decode_ports(10) == ["AC0", "AT1", "AC2", "AT3", "AT0", "AC1", "AT2", "AC3"]
+
+
+def test_decode_ports_reject_rows_outside_the_array():
+    with pytest.raises(ValueError):
+        gen_netlists.decode_ports(16)
+    with pytest.raises(ValueError):
+        gen_netlists.decode_ports(-1)
+
+
+def test_every_row_decodes_once():
+    rows = {tuple(gen_netlists.decode_ports(row)[:4]) for row in range(16)}
+    assert len(rows) == 16
+
+
+# read strobes
+def test_strobe_follows_the_edge_that_ends_the_read():
+    operations = [rw.Write(3, 0x1234), rw.Read(3)]
+    (time_ns, word, group), = rw.strobes(operations)
+    # the read is registered at cycle 1's rise (30 ns after reset's two cycles and the write)
+    assert time_ns == pytest.approx(rw.rise_ns(2) + rw.STROBE_NS)
+    assert time_ns == pytest.approx(49.5)
+    assert word == 0x1234 and group == "main"
+
+
+def test_strobe_reads_the_last_write():
+    operations = [rw.Write(3, 0x1111), rw.Write(4, 0x2222), rw.Write(3, 0x3333), rw.Read(4), rw.Read(3)]
+    assert [read[1] for read in rw.strobes(operations)] == [0x2222, 0x3333]
+
+
+def test_read_before_write_fails():
+    with pytest.raises(ValueError):
+        rw.strobes([rw.Write(1, 5), rw.Read(2)])
+
+
+@pytest.mark.parametrize("operation", [rw.Write(16, 0), rw.Write(0, 0x10000), rw.Read(-1), "R 3"])
+def test_garbled_operations_fail(operation):
+    with pytest.raises((ValueError, TypeError)):
+        rw.strobes([rw.Write(0, 0), operation])
+
+
+def test_checks_compare_each_bit_in_its_own_sense():
+    lines = rw.checks([(10.0, 0b101, "main")])
+    index = round(10.0 * 1000 / rw.STEP_PS)
+    assert lines[1] == f"let correct_bits = correct_bits + (v(q0)[{index}] gt vhalf)"
+    assert lines[2] == f"let correct_bits = correct_bits + (v(q1)[{index}] lt vhalf)"
+    assert lines[3] == f"let correct_bits = correct_bits + (v(q2)[{index}] gt vhalf)"
+    assert len(lines) == 1 + rw.WORD_BITS
+
+
+def test_checks_keep_groups_apart():
+    reads = [(10.0, 1, "main"), (20.0, 1, "case")]
+    assert len(rw.checks(reads)) == 1 + rw.WORD_BITS
+    assert len(rw.checks(reads, "case_bits", ("case",))) == 1 + rw.WORD_BITS
+
+
+# stimulus
+def test_inputs_change_setup_before_their_edge():
+    levels = rw.input_levels([rw.Idle(), rw.Write(1, 0), rw.Idle()])
+    assert levels["CE"] == [0, 1, 0]
+    assert levels["WE"] == [0, 1, 0]
+    points = rw.pwl(levels["CE"], rw.rise_ns(0) - rw.SETUP_NS)
+    rise_start = rw.rise_ns(1) - rw.SETUP_NS
+    assert (rise_start, 0) in points and (rise_start + rw.EDGE_NS, 1) in points
+
+
+def test_data_inputs_hold_outside_writes():
+    levels = rw.input_levels([rw.Write(0, 1), rw.Read(0), rw.Write(0, 0)])
+    assert levels["D0"] == [1, 1, 0]
+
+
+def test_complement_order_changes_every_bit_within_each_pair():
+    order = rw.COMPLEMENT_ORDER
+    assert sorted(order) == list(range(16))
+    assert all(order[index] ^ order[index + 1] == 0xF for index in range(0, 16, 2))
+
+
+def test_main_reads_cover_512_bits():
+    for operations in (rw.checkerboard_operations(), rw.unique_operations()):
+        main = [read for read in rw.strobes(operations) if read[2] == "main"]
+        assert len(main) * rw.WORD_BITS == 512
+
+
+def test_unique_words_differ():
+    assert len({rw.unique_word(address) for address in range(16)}) == 16
+
+
+def test_write_ordering_case_is_present():
+    operations = rw.unique_operations()
+    pairs = list(zip(operations, operations[1:]))
+    assert any(isinstance(first, rw.Write) and isinstance(second, rw.Write)
+               and (first.address, first.data, second.address, second.data) == (0, 0x5555, 15, 0xAAAA)
+               for first, second in pairs)
