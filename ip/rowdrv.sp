@@ -16,16 +16,16 @@ XSP SEL SELB VDDS VDD sg13_lv_pmos w=1.5u l=0.13u
 XSN SEL SELB VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 
 * word-line gate: WLEN, SEL and MKOK
-XGP0 WLB WLEN VDD VDD sg13_hv_pmos w=0.3u l=0.45u
-XGP1 WLB SEL VDD VDD sg13_hv_pmos w=0.3u l=0.45u
-XGP2 WLB MKOK VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+XGP0 WLB WLEN VDD VDD sg13_hv_pmos w=1u l=0.45u
+XGP1 WLB SEL VDD VDD sg13_hv_pmos w=1u l=0.45u
+XGP2 WLB MKOK VDD VDD sg13_hv_pmos w=1u l=0.45u
 XGN0 WLB WLEN GM1 VSS sg13_lv_nmos w=1u l=0.13u
 XGN1 GM1 SEL GM2 VSS sg13_lv_nmos w=1u l=0.13u
 XGN2 GM2 MKOK VSSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * word driver
 XWP WL WLB VDDS VDD sg13_lv_pmos w=2u l=0.13u
-XWN WL WLB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XWN WL WLB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
 
 * wire loads
 XCSELB SELB VSS cparasitic c=1f
