@@ -44,7 +44,7 @@ def initial_conditions(instances):
                 high = stored(row, column)
                 true, complement = ("{vdd}", "0") if high else ("0", "{vdd}")
                 words.append(f"v({instance}.xr{row}.xc{column}.q)={true} v({instance}.xr{row}.xc{column}.qb)={complement}")
-    return ".nodeset " + "\n+ ".join(words)
+    return ".ic " + "\n+ ".join(words)
 
 
 def larger(name, value):
@@ -74,13 +74,13 @@ def deck():
              "XDUT SWON AT WLEN PRE_N SAE SL0 SL1 SL2 SL3 VDDA VDD VSSH read_column",
              "XREF SWON AT WLEN PRE_N SAE 0 0 0 0 VDDAR VDDR VSSHR read_column", ""]
     text += [initial_conditions(["xdut", "xref"]), ""]
-    text += [".csparam vhalf={vdd/2}", ".control"]
+    text += [".options klu", ".csparam vhalf={vdd/2}", ".control"]
     saves = ["v(xdut.wl)", "v(xref.wl)", "v(sl0)", "v(sl1)", "v(sl2)", "v(sl3)", "v(xdut.xr0.mk)",
              "v(xdut.xr0.hd)", "i(vvssh)"]
     saves += [f"v(xdut.bl{column}) v(xdut.blb{column}) v(xref.bl{column}) v(xref.blb{column}) v(xdut.q{column})"
               for column in range(COLUMNS)]
     text.append("save " + " ".join(saves))
-    text.append("tran 10p 30n")
+    text.append("tran 10p 30n 0 0.5n")
     text.append("meas tran t_wl when v(xdut.wl)=vhalf rise=1")
     text.append("meas tran t_wl_ref when v(xref.wl)=vhalf rise=1")
     text.append("let split_ns = 0")

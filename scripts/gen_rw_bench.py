@@ -11,6 +11,9 @@ RESET_CYCLES = 2
 WORD_BITS = 16
 ADDRESS_BITS = 4
 STEP_PS = 50
+MAX_STEP_NS = 2
+# KLU and the classic reltol take a whole-macro run from about an hour to about half that
+MACRO_OPTIONS = ".options klu reltol=1e-3"
 
 # every address bit changes between the two words of each pair (0111 to 1000, 0011 to 1100)
 COMPLEMENT_ORDER = [0, 15, 7, 8, 3, 12, 1, 14, 2, 13, 4, 11, 5, 10, 6, 9]
@@ -158,9 +161,9 @@ def deck(title, operations, extra_groups=()):
              + " VDD VDDA 0 VSSH pawretain_sram", ""]
     text += ["* output loads"] + [f"XQL{bit} QL{bit} Q{bit} VB 0 sg13g2_inv_1" for bit in range(WORD_BITS)] + [""]
     text.append(stimulus(operations))
-    text += ["", ".csparam vhalf={vdd/2}", ".control"]
+    text += ["", MACRO_OPTIONS, ".csparam vhalf={vdd/2}", ".control"]
     text.append("save " + " ".join(f"v(q{bit})" for bit in range(WORD_BITS)))
-    text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n")
+    text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n 0 {MAX_STEP_NS}n")
     text.append("linearize")
     text += checks(reads)
     text.append('echo "correct_bits = $&correct_bits"')
@@ -234,11 +237,11 @@ def power_deck():
              + "\n+" + "".join(f" VDD_{group}" for group in groups) + " VDDA 0 VSSH pawretain_sram_split", ""]
     text += ["* output loads"] + [f"XQL{bit} QL{bit} Q{bit} VB 0 sg13g2_inv_1" for bit in range(WORD_BITS)] + [""]
     text.append(stimulus(operations))
-    text += ["", ".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", ".csparam vsource={vssh}", ".control"]
+    text += ["", MACRO_OPTIONS, ".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", ".csparam vsource={vssh}", ".control"]
     supplies = [f"VVDD_{group}" for group in groups] + ["VVDDA", "VVSSH"]
     text.append("save " + " ".join(f"v(q{bit})" for bit in range(WORD_BITS)) + " "
                 + " ".join(f"i({source.lower()})" for source in supplies))
-    text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n")
+    text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n 0 {MAX_STEP_NS}n")
     names = [group.lower() for group in groups] + ["cells", "vssh"]
     for name, source in zip(names, supplies):
         text.append(f"meas tran i_{name} avg i({source.lower()}) from={start:g}n to={stop:g}n")
