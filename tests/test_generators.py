@@ -106,3 +106,32 @@ def test_write_ordering_case_is_present():
     assert any(isinstance(first, rw.Write) and isinstance(second, rw.Write)
                and (first.address, first.data, second.address, second.data) == (0, 0x5555, 15, 0xAAAA)
                for first, second in pairs)
+
+
+# read bench
+import gen_read_bench as read  # noqa: E402
+
+
+def evaluate_larger(running, value):
+    line = read.larger("figure", str(value))
+    expression = line.split("=", 1)[1].replace("figure", repr(running))
+    return eval(expression, {"abs": abs})
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 1.5), (1.5, 0.2), (-3.0, -1.0), (2.0, 2.0)])
+def test_larger_keeps_the_larger_in_either_order(first, second):
+    assert evaluate_larger(first, second) == pytest.approx(max(first, second))
+
+
+def test_accessed_row_holds_the_inverse_of_the_others():
+    for column in range(read.COLUMNS):
+        assert read.stored(0, column) == column % 2
+        assert all(read.stored(row, column) == 1 - column % 2 for row in range(1, read.ROWS))
+
+
+def test_initial_conditions_force_both_cell_nodes():
+    text = read.initial_conditions(["xdut"])
+    assert text.startswith(".ic ")
+    assert "v(xdut.xr0.xc1.q)={vdd} v(xdut.xr0.xc1.qb)=0" in text
+    assert "v(xdut.xr3.xc1.q)=0 v(xdut.xr3.xc1.qb)={vdd}" in text
+    assert text.count("v(xdut.") == 2 * read.ROWS * read.COLUMNS
