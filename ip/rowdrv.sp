@@ -1,31 +1,31 @@
 * row decoder and word driver
 .subckt rowdrv AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 WLEN MKOK SEL WL VDD VDDS VSSS VSS
 
-* decode NAND4
-XDP0 SELB AT0 VDD VDD sg13_hv_pmos w=0.3u l=0.45u
-XDP1 SELB AT1 VDD VDD sg13_hv_pmos w=0.3u l=0.45u
-XDP2 SELB AT2 VDD VDD sg13_hv_pmos w=0.3u l=0.45u
-XDP3 SELB AT3 VDD VDD sg13_hv_pmos w=0.3u l=0.45u
-XDN0 SELB AT0 DM1 VSS sg13_lv_nmos w=1.2u l=0.13u
-XDN1 DM1 AT1 DM2 VSS sg13_lv_nmos w=1.2u l=0.13u
-XDN2 DM2 AT2 DM3 VSS sg13_lv_nmos w=1.2u l=0.13u
-XDN3 DM3 AT3 VSSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* decode with a NAND4
+XDP0 SELB AT0 VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ holds SELB high in idle; smallest valid hv width (off_hv_pmos_tt.csv, W=0.3, L=0.45)
+XDP1 SELB AT1 VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ same as XDP0
+XDP2 SELB AT2 VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ same as XDP0
+XDP3 SELB AT3 VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ same as XDP0
+XDN0 SELB AT0 DM1 VSS sg13_hv_nmos w=2.4u l=0.45u ng=2 $ top of the stack faces SELB at VDD in idle, so thick oxide; 23.4 uA/um at ss (gmid_hv_nmos.csv, ss, L=0.45, VGS=1.075)
+XDN1 DM1 AT1 DM2 VSS sg13_lv_nmos w=1.2u l=0.13u $ drains stay low behind XDN0, so no overlap current; 202 uA/um at ss (gmid_lv_nmos.csv, ss, L=0.13, VGS=1.075)
+XDN2 DM2 AT2 DM3 VSS sg13_lv_nmos w=1.2u l=0.13u $ same as XDN1
+XDN3 DM3 AT3 VSSS VSS sg13_lv_nmos w=1.2u l=0.13u $ same as XDN1
 
-* select driver
-XSP SEL SELB VDDS VDD sg13_lv_pmos w=1.5u l=0.13u
-XSN SEL SELB VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+* drive SEL
+XSP SEL SELB VDDS VDD sg13_lv_pmos w=1u l=0.13u $ SEL 0.75 ns after the address at ss; its overlap faces SELB at VDD in idle, 0.86 pA/um (off_lv_pmos_tt.csv, W=1, L=0.13, VDS=-1.2)
+XSN SEL SELB VSS VSS sg13_hv_nmos w=0.6u l=0.45u $ holds SEL low and drops it at deselection, 23.4 uA/um at ss (gmid_hv_nmos.csv, ss, L=0.45, VGS=1.075)
 
-* word-line gate: WLEN, SEL and MKOK
-XGP0 WLB WLEN VDD VDD sg13_hv_pmos w=1u l=0.45u
-XGP1 WLB SEL VDD VDD sg13_hv_pmos w=1u l=0.45u
-XGP2 WLB MKOK VDD VDD sg13_hv_pmos w=1u l=0.45u
-XGN0 WLB WLEN GM1 VSS sg13_lv_nmos w=1u l=0.13u
-XGN1 GM1 SEL GM2 VSS sg13_lv_nmos w=1u l=0.13u
-XGN2 GM2 MKOK VSSS VSS sg13_lv_nmos w=1u l=0.13u
+* gate the word line with WLEN, SEL and MKOK
+XGP0 WLB WLEN VDD VDD sg13_hv_pmos w=2u l=0.45u $ WL falls 1.6 ns after WLEN at ss, 5.6 uA/um (gmid_hv_pmos.csv, ss, L=0.45, VGS=-1.075)
+XGP1 WLB SEL VDD VDD sg13_hv_pmos w=1u l=0.45u $ holds WLB high in idle; no gate current (gate_on_hv_pmos.csv, L=0.45)
+XGP2 WLB MKOK VDD VDD sg13_hv_pmos w=1u l=0.45u $ same as XGP1
+XGN1 WLB SEL GM1 VSS sg13_hv_nmos w=4u l=0.45u ng=2 $ top of the stack faces WLB at VDD in idle, so thick oxide; SEL settles long before WLEN, so the width loads no shared line (gmid_hv_nmos.csv, ss, L=0.45, VGS=1.075)
+XGN0 GM1 WLEN GM2 VSS sg13_lv_nmos w=2u l=0.13u $ drains stay low behind XGN1, so no overlap current; WL rises 0.37 ns after WLEN at ss (gmid_lv_nmos.csv, ss, L=0.13, VGS=1.075)
+XGN2 GM2 MKOK VSSS VSS sg13_lv_nmos w=2u l=0.13u $ same as XGN0
 
-* word driver
-XWP WL WLB VDDS VDD sg13_lv_pmos w=2u l=0.13u
-XWN WL WLB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
+* drive the word line
+XWP WL WLB VDDS VDD sg13_lv_pmos w=1u l=0.13u $ 100 uA/um at ss (gmid_lv_pmos.csv, ss, L=0.13, VGS=-1.075) into 16 pass gates; its overlap faces WLB at VDD in idle (off_lv_pmos_tt.csv, W=1, L=0.13, VDS=-1.2)
+XWN WL WLB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 $ holds WL low; 3 um pulls 500 fF to 10 % in 6.7 ns at ss (delay_hv.csv, ss), far above the word line's load
 
 * wire loads
 XCSELB SELB VSS cparasitic c=1f
