@@ -151,6 +151,19 @@ def stop_ns(operations):
     return rise_ns(len(operations)) + PERIOD_NS
 
 
+def power_up_states():
+    """Cells and sense-amplifier latches start in a stored state, as on silicon; without it the
+    operating point leaves them balanced, drawing current until they are written or read."""
+    words = []
+    for row in range(2 ** ADDRESS_BITS):
+        for column in range(WORD_BITS):
+            true, complement = ("{vdd}", "0") if (row + column) % 2 else ("0", "{vdd}")
+            words.append(f"v(xdut.xarr.xr{row}.xc{column}.q)={true} v(xdut.xarr.xr{row}.xc{column}.qb)={complement}")
+    for column in range(WORD_BITS):
+        words.append(f"v(xdut.xsa{column}.ql)=0 v(xdut.xsa{column}.qlb)={{vdd}}")
+    return ".ic " + "\n+ ".join(words)
+
+
 def deck(title, operations, extra_groups=()):
     reads = strobes(operations)
     main = sum(1 for read in reads if read[2] == "main")
@@ -161,7 +174,7 @@ def deck(title, operations, extra_groups=()):
              + " VDD VDDA 0 VSSH pawretain_sram", ""]
     text += ["* output loads"] + [f"XQL{bit} QL{bit} Q{bit} VB 0 sg13g2_inv_1" for bit in range(WORD_BITS)] + [""]
     text.append(stimulus(operations))
-    text += ["", MACRO_OPTIONS, ".csparam vhalf={vdd/2}", ".control"]
+    text += ["", power_up_states(), "", MACRO_OPTIONS, ".csparam vhalf={vdd/2}", ".control"]
     text.append("save " + " ".join(f"v(q{bit})" for bit in range(WORD_BITS)))
     text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n 0 {MAX_STEP_NS}n")
     text.append("linearize")
@@ -237,7 +250,7 @@ def power_deck():
              + "\n+" + "".join(f" VDD_{group}" for group in groups) + " VDDA 0 VSSH pawretain_sram_split", ""]
     text += ["* output loads"] + [f"XQL{bit} QL{bit} Q{bit} VB 0 sg13g2_inv_1" for bit in range(WORD_BITS)] + [""]
     text.append(stimulus(operations))
-    text += ["", MACRO_OPTIONS, ".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", ".csparam vsource={vssh}", ".control"]
+    text += ["", power_up_states(), "", MACRO_OPTIONS, ".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", ".csparam vsource={vssh}", ".control"]
     supplies = [f"VVDD_{group}" for group in groups] + ["VVDDA", "VVSSH"]
     text.append("save " + " ".join(f"v(q{bit})" for bit in range(WORD_BITS)) + " "
                 + " ".join(f"i({source.lower()})" for source in supplies))

@@ -135,3 +135,11 @@ def test_initial_conditions_force_both_cell_nodes():
     assert "v(xdut.xr0.xc1.q)={vdd} v(xdut.xr0.xc1.qb)=0" in text
     assert "v(xdut.xr3.xc1.q)=0 v(xdut.xr3.xc1.qb)={vdd}" in text
     assert text.count("v(xdut.") == 2 * read.ROWS * read.COLUMNS
+
+
+def test_power_up_states_cover_every_cell_and_latch():
+    text = rw.power_up_states()
+    assert text.count(".xc") == 2 * 256
+    assert "v(xdut.xarr.xr0.xc0.q)=0 v(xdut.xarr.xr0.xc0.qb)={vdd}" in text
+    assert "v(xdut.xarr.xr0.xc1.q)={vdd} v(xdut.xarr.xr0.xc1.qb)=0" in text
+    assert text.count(".ql)=0") == 16
