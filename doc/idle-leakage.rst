@@ -41,7 +41,7 @@ Fast, 1.32 V, 85 C
 
 The cell terms come from a single cell held at the idle voltages in ngspice at the same corner
 and add up to the row's measured cell current (110.6 pA a cell). The ``slsw`` term is the whole
-shared header and footer, which in the macro serve 16 rows. The row also draws 1.26 nA from VSSH,
+shared header and footer, which in the macro serve 16 rows. The row also draws 1.05 nA from VSSH,
 mostly MN1's leakage, which is not VDD current.
 
 Typical, 1.2 V, 25 C

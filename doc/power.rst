@@ -36,6 +36,9 @@ gave 707.8 uW against the specification's limit of 320 uW.
      - 18.2
      - 20
 
+After MN1 was widened from 20 to 28 um for the source-line rise at ss, the CI run gave 716.7 uW,
+with the select rails at 38.5 uW against 31.5 uW before.
+
 The column is the main miss. Each read keeps its word line on for the whole 5 ns phase, so one
 bitline of every column falls by 0.9 V or more, and the recharge costs as much as a write. The
 sense amplifier's input pair (16 um each side) adds about 15 fF to each bitline, so every line

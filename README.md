@@ -49,11 +49,53 @@ benches can measure each.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), in the run
-`signoff run signoff/pawretain.toml -j 8` of the commit that carries this README, at the corner
-given. The limits are the specification's.
+Every figure below is from the schematic (no layout is drawn yet), at the corner given, in one
+run of `.ci/run` on a clean clone of this project, whose `make check` ran
+`signoff run signoff/pawretain.toml -j 8` and ended in SIGNOFF OPEN. The limits are the
+specification's, and "own row" marks a row that the project added to its configuration.
 
-RESULTS_TABLE
+| row | limit | result | corner | status |
+|---|---|---|---|---|
+| `rw_checker`: checkerboard and inverse, all rows, 100 MHz | at least 512 bits | 512 at each corner | tt ss ff sf fs | met |
+| `rw_unique`: a unique word an address and its inverse | at least 512 bits | 512 | tt | met |
+| `rw_cases` (own row): repeats, write then read, read-idle-read, write ordering | at least 176 bits | 176 | tt | met |
+| `leak_ratio`: idle row, source lines tied to VSS over RRDSV | at least 8 | 8.43 | tt | met |
+| `leak_ratio_stretch` | at least 20 (stretch) | 8.43 | tt | missed |
+| `leak_per_bit`: idle current from VDD a bit | at most 200 pA | 166.3 pA | ff | met |
+| `idle_swon_ratio` (own row): the same ratio while another row is accessed | at least 8 | 1.78 | tt | missed, open |
+| `read_split`: word line to 100 mV split | at most 3 ns | 0.058 to 0.191 ns | worst ss | met |
+| `sl_rise`: source-line rise in a read | at most 30 mV | 26.4 mV | ss | met |
+| `read_penalty`: split time against a grounded source line | at most 10 % (stretch) | 3.6 to 4.6 % | worst fs | met |
+| `sa_offset`: offset sigma, 40 mismatch samples | at most 12 mV | 4.2 to 7.7 mV | worst ff | met |
+| `hold_snm`: mean minus 3 sigma at 1.08 V, 40 samples | at least 60 mV | 198.6 to 228.2 mV | worst sf | met |
+| `power`: alternating reads and writes, 100 MHz | at most 320 uW | 716.7 uW | tt | missed, open |
+| `power_bits` (own row): reads of the power bench | at least 128 bits | 128 | tt | met |
+| `model_leak`, `seq_bench`, `seq_reset`, `seq_slack_slow`, `seq_slack_fast`, `seq_route` | | not measured | | not built yet, open |
+
+`read` also prints the MN1 and MN2 overlap on deselection, which is 0 ps at every corner, and the
+VSSH charge of one access, at most 92 fC (tt). The power breakdown at tt is: column precharge and
+write drivers 331.4 uW, sequencer 167.8 uW, sense amplifiers 160.3 uW, select rails (MK, SEL and
+WL pull-ups) 38.5 uW, row control 7.3 uW, decoders 4.7 uW, VSSH 4.8 uW and cells 1.9 uW.
+
+### Idle leakage at ff, 1.32 V, 85 C
+
+`idle.pa_per_bit` is 166.3 pA (schematic, the run above). By device, a bit:
+
+| part | pA |
+|---|---|
+| cell pull-down off (VDS 0.82 V, VSB 0.5 V) | 67.3 |
+| cell pull-up off (VDS 0.82 V) | 27.3 |
+| cell pull-up on, gate tunnelling | 11.8 |
+| cell pull-down on, gate tunnelling | 2.3 |
+| cell pass-gate overlap tunnelling | 1.7 |
+| bitline current through the precharge devices | 3.4 |
+| `slctl` | 16.8 |
+| `rowdrv` | 2.5 |
+| `slsw`, whole, counted against one row | 32.9 |
+
+The bench figures (cells, bitlines, `slctl`, `rowdrv`, `slsw`) are from `idle` in the run above.
+The split of the cell current by device comes from a single cell held at the same idle voltages
+at ff in ngspice, and it adds up to the cell current that `idle` measures (110.6 pA a cell).
 
 ## Commands
 
@@ -75,7 +117,23 @@ open items in `signoff/pending`, which CI prints.
 
 ## Run times
 
-RUN_TIMES
+Times of the run above, with `-j 8` on 8 cores, one ngspice thread a run. The whole
+`signoff run` took 28 min, and `.ci/run` 28 min in all.
+
+| bench | one run | runs | `minutes` |
+|---|---|---|---|
+| `rw_unique` (875 ns of the whole macro) | 27.6 min | 1 | 60 |
+| `rw_checker` (675 ns) | 19.8 to 22.2 min | 5 | 60 |
+| `power` (285 ns) | 9.0 min | 1 | 30 |
+| `read` | 2.0 to 3.2 min | 5 | 30 |
+| `idle` | 23 to 27 s | 2 | 10 |
+| `sa_offset` | 4.9 s median, 8.4 s at most | 200 | 10 |
+| `hold_snm` | 0.3 s median, 0.5 s at most | 200 | 5 |
+
+The whole-macro benches use KLU, reltol 1e-3 and a 2 ns maximum step, and save only the outputs
+that they strobe. With the configuration's reltol of 1e-4 the same `rw_unique` run took about an
+hour, and with the sparse solver its operating point did not converge. The note "Run time of
+the whole-macro benches" in `doc/` gives each setting that was tried.
 
 ## Open items
 
