@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 
 import gen_netlists  # noqa: E402
+import gen_read_bench as read  # noqa: E402
 import gen_rw_bench as rw  # noqa: E402
 
 
@@ -109,8 +110,6 @@ def test_write_ordering_case_is_present():
 
 
 # read bench
-import gen_read_bench as read  # noqa: E402
-
 
 def evaluate_larger(running, value):
     line = read.larger("figure", str(value))
