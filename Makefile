@@ -27,7 +27,6 @@ netlists:
 
 benches:
 	$(PYTHON) scripts/gen_rw_bench.py
-	$(PYTHON) scripts/gen_read_bench.py
 
 tables:
 	$(PYTHON) tables/sweep.py

@@ -1,7 +1,4 @@
-#!/usr/bin/env python3
 """Read bench: one accessed row against 15 rows of opposite data"""
-import argparse
-import pathlib
 
 ROWS = 16
 COLUMNS = 16
@@ -113,15 +110,3 @@ def deck():
     text += [".endc", ".end", ""]
     return "\n".join(text)
 
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--root", default=pathlib.Path(__file__).resolve().parent.parent, type=pathlib.Path)
-    args = parser.parse_args()
-    path = args.root / "benches" / "read.sp"
-    path.write_text(deck())
-    print(f"wrote {path}")
-
-
-if __name__ == "__main__":
-    main()

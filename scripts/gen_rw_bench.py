@@ -3,6 +3,8 @@
 import argparse
 import pathlib
 
+import gen_read_bench
+
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 SETUP_NS = 3.0
@@ -283,6 +285,7 @@ def main():
         "rw_unique.sp": deck("rw_unique: a unique word an address and its inverse, repeats and ordering cases",
                              unique_operations(), extra_groups=("case",)),
         "power.sp": power_deck(),
+        "read.sp": gen_read_bench.deck(),
     }
     for name, text in outputs.items():
         (benches / name).write_text(text)
