@@ -118,21 +118,22 @@ open items in `signoff/pending`, which CI prints.
 ## Run times
 
 Times of the run above, with `-j 8` on 8 cores, one ngspice thread a run. The whole
-`signoff run` took 28 min, and `.ci/run` 28 min in all.
+`.ci/run`, with its `signoff run`, took 27 min.
 
 | bench | one run | runs | `minutes` |
 |---|---|---|---|
-| `rw_unique` (875 ns of the whole macro) | 27.6 min | 1 | 60 |
-| `rw_checker` (675 ns) | 19.8 to 22.2 min | 5 | 60 |
-| `power` (285 ns) | 9.0 min | 1 | 30 |
-| `read` | 2.0 to 3.2 min | 5 | 30 |
-| `idle` | 23 to 27 s | 2 | 10 |
-| `sa_offset` | 4.9 s median, 8.4 s at most | 200 | 10 |
+| `rw_unique` (875 ns of the whole macro) | 26.5 min | 1 | 60 |
+| `rw_checker` (675 ns) | 19.2 to 21.1 min | 5 | 60 |
+| `power` (285 ns) | 8.9 min | 1 | 30 |
+| `read` | 2.1 to 2.8 min | 5 | 30 |
+| `idle` | 23 to 25 s | 2 | 10 |
+| `sa_offset` | 5.1 s median, 8.7 s at most | 200 | 10 |
 | `hold_snm` | 0.3 s median, 0.5 s at most | 200 | 5 |
 
 The whole-macro benches use KLU, reltol 1e-3 and a 2 ns maximum step, and save only the outputs
-that they strobe. With the configuration's reltol of 1e-4 the same `rw_unique` run took about an
-hour, and with the sparse solver its operating point did not converge. The note "Run time of
+that they strobe. With the configuration's reltol of 1e-4 the same `rw_unique` run advanced about
+13 ns a minute and was stopped (about an hour in all), and with the sparse solver its operating
+point did not converge. The note "Run time of
 the whole-macro benches" in `doc/` gives each setting that was tried.
 
 ## Open items
