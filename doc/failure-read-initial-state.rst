@@ -1,7 +1,7 @@
 Cell state at the start of the read bench
 =========================================
 
-The first ``read`` run at tt gave a 4 ns bitline split on the RRDSV row against 53 ps on the
+The first ``read`` run at tt (schematic, ``signoff sim``) gave a 4 ns bitline split on the RRDSV row against 53 ps on the
 reference row, and 6 of 16 correct outputs.
 
 Cause
