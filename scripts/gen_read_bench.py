@@ -1,11 +1,13 @@
 """Read bench: one accessed row against 15 rows of opposite data"""
 
+import gen_netlists
+
 ROWS = 16
 COLUMNS = 16
 
 
 def bus(name, width):
-    return " ".join(f"{name}{index}" for index in range(width))
+    return " ".join(gen_netlists.bus(name, width))
 
 
 def stored(row, column):
