@@ -7,9 +7,9 @@ export TMPDIR ?= /tmp
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq netlists benches tables test sim check clean
+.PHONY: all seq netlists benches layout rules tables test sim check clean
 
-all: seq netlists benches
+all: seq netlists benches layout
 
 # sequencer: Yosys into kit cells, then SPICE by pin name
 build/seq/pawretain_seq.json: rtl/pawretain_seq.sv rtl/synth.tcl
@@ -27,6 +27,17 @@ netlists:
 
 benches:
 	$(PYTHON) scripts/gen_rw_bench.py
+	@for generator in $(wildcard scripts/gen_*_bench.py); do \
+		case $$generator in */gen_rw_bench.py|*/gen_read_bench.py) ;; *) $(PYTHON) $$generator || exit 1 ;; esac; \
+	done
+
+# drawn row and the project's own rule measurements
+layout:
+	$(PYTHON) layout/row.py --output build/gds/row.gds
+	$(PYTHON) scripts/gen_lvs_netlist.py row --output build/lvs/row.sp
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/row.gds
 
 tables:
 	$(PYTHON) tables/sweep.py

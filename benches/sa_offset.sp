@@ -1,5 +1,4 @@
 * sense-amplifier input offset search
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam vsupply={vdd}
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by working concrete cases through it at the
-worst corner and recomputing its budgets. A second review of the plan added cases R-1 to R-3.
+worst corner and recomputing its budgets. A second review of the plan added cases R-1 to R-3. After the first circuit had been simulated,
+the findings RV-1 to RV-8 came from its runs, and a review of the revised cycle added RC-1 to RC-5.
 Each row gives the failing case, its severity, the fix in this design and the test or run that
 covers it.
 
@@ -71,8 +72,10 @@ covers it.
      - Write 0x5555 to row 0 then 0xAAAA to row 15: the data registers change before WREN and
        row 0's word line have fallen, so row 0 can take row 15's data.
      - high
-     - A latch on each DW line, transparent only while the buffered WREN and WLEN are low.
-     - ``rw_unique`` ordering case (``rw_unique.case_bits``)
+     - The self-timed word line closes the previous write's row within 1.5 ns of the CLK fall at
+       every corner, long before the data registers load the next word at the CLK rise. The DW
+       latches of the first circuit did the same job and were removed for power.
+     - ``rw_unique`` ordering case (``rw_unique.case_bits``); ``decode``
    * - R-2
      - An unselected row beside an accessed one sees VDDS and VSSS on full rails, so its select
        chain leaks at full strength.
@@ -87,3 +90,87 @@ covers it.
      - Precharge is on while PRE_N is low or DONE is high; after a read the sequencer holds PRE_N
        high until SAE falls.
      - ``rw_unique`` read, idle, read case
+   * - RV-1
+     - Row 10 written, then row 2 (A3 alone changes): at ss the old row's SEL fell 5.5 ns after the
+       address through one 0.3 um hv pMOS of its NAND4, so both word lines opened for the write.
+     - high
+     - ``rowdrv``'s decoder pulls SELB up fast enough for SEL to fall within 2 ns of the CLK rise
+       at every corner (note "Double selection").
+     - ``decode`` at every corner (``decode_wrong_wl``, ``decode_overlap``, ``decode_sel_fall``);
+       ``rw_unique`` rows that differ in one address bit; the decoder fault
+   * - RV-2
+     - HD fell, SL floated and MK's rise coupled through MN1's gate overlap, lifting SL from 0.50 to
+       0.73 V at ss; the stored 1 then dipped to 0.79 V.
+     - high
+     - ``slctl`` and ``sldrv`` hold SL through MK's edges (note "Source-line edges").
+     - ``disturb`` under mismatch (``disturb_flipped``, ``disturb_min_diff``, ``disturb_sl_peak``)
+   * - RV-3
+     - MKOK's weak keeper left HD low for 13 ns or more after deselection at ss, with SL floating at
+       -0.17 V, while ``read`` stopped its window before HD returned.
+     - high
+     - A faster MKB pull-up in ``slctl``; ``read`` runs until HD is back and its measures must
+       succeed.
+     - ``disturb_sl_under``, ``disturb_sl_return``, ``disturb_hd_return``; ``read``
+   * - RV-4
+     - The word line fell about 1 ns after the CLK rise while DONE had turned precharge on, lifting
+       the stored 0 to 0.28 V at ff.
+     - medium
+     - The self-timed word line ends each pulse within 1.5 ns of the CLK fall, so precharge at the
+       next CLK rise meets closed rows.
+     - ``read``; ``power``
+   * - RV-5
+     - ``read`` figures that cannot fail: an unsigned split, no row on ``q_correct``, an SL window
+       that ended before the word line.
+     - medium
+     - The split is signed by the stored bit, the SL window lasts until WL is low, and
+       ``read_q_correct`` holds 16 bits at every corner.
+     - ``read``
+   * - RV-6
+     - ``power`` at 716.7 uW against 320 uW.
+     - high
+     - Self-timed word line, precharge off during writes, a smaller sense-amplifier pair, no DW
+       latches (``doc/power.rst``, attempts 2 and 3).
+     - ``power``, listed as unmet at 448.0 uW
+   * - RV-7
+     - ``sa_offset`` included the kit's cells by an absolute path; the reference copy of ``idle``
+       shorted VSSH through MN2 into its grounded source lines.
+     - low
+     - The kit's cells come from signoff; the reference row holds HD low.
+     - ``sa_offset``; ``idle``
+   * - RV-8
+     - A whole-macro deck stopped with 'timestep too small' shortly after a CLK fall.
+     - medium
+     - Estimated wire loads on every net of the sequencer's netlist and on the replica's inner
+       nodes (note "Run time of the whole-macro benches").
+     - ``rw_checker`` at every corner
+   * - RC-1
+     - The sense amplifier's offset grows as its pair shrinks while its energy follows the pair.
+     - high
+     - The pair is 2/1 um; its charge follows the gate area, not the width (note "Sense-amplifier
+       energy against the input pair").
+     - ``sa_offset`` at every corner; ``power`` breakdown
+   * - RC-2
+     - The word line falls about 1 ns after its trigger through the hv pull-down, so the read
+       swing stays large.
+     - medium
+     - A kill pMOS at each word driver raises the word gate's output on the switched rail (note
+       "Word-line kill device").
+     - ``power``; ``read``
+   * - RC-3
+     - The word-line pulse had no block of its own, and a replica column in each row would cut
+       the leakage ratio.
+     - high
+     - ``ip/replica.sp``, outside the rows, with its stack on a source line of its own at VSSH
+       in idle.
+     - ``power``; ``rw_checker`` at every corner; ``idle``
+   * - RC-4
+     - The power budget summed to the limit with no line for the pulse or for holding SL.
+     - medium
+     - Budget of 290 uW with lines for both.
+     - ``power`` breakdown in ``doc/power.rst``
+   * - RC-5
+     - Address coverage at five corners in whole-macro runs would take CI past its time limit.
+     - high
+     - The short ``decode`` bench covers address changes at every corner and takes the decoder
+       fault; ``rw_unique`` at tt adds rows that differ in one bit.
+     - README run-time table

@@ -39,14 +39,90 @@ gave 707.8 uW against the specification's limit of 320 uW.
 After MN1 was widened from 20 to 28 um for the source-line rise at ss, the CI run gave 716.7 uW,
 with the select rails at 38.5 uW against 31.5 uW before.
 
-The column is the main miss. Each read keeps its word line on for the whole 5 ns phase, so one
-bitline of every column falls by 0.9 V or more, and the recharge costs as much as a write. The
-sense amplifier's input pair (16 um each side) adds about 15 fF to each bitline, so every line
-carries about 37 fF instead of 22 fF. Each sense amplifier also spends about 110 fC a read in its
-pair's drains and the gates on its outputs. The word line falls about 1 ns after the clock edge
-through its thick-oxide pull-down, so precharge starts while the last row is still open.
+Attempt 2
+---------
 
-Levers, largest first: a self-timed word-line pulse from a replica bitline, which cuts the read
-swing to about 150 mV; a smaller input pair traded against the offset margin (worst sigma 7.75
-mV against 12 mV); a faster word-line pull-down; and fewer registers toggling in the sequencer.
-The row stays open in ``signoff/pending`` until these are tried.
+Four changes, each from a measured cause:
+
+- A self-timed word line. ``ip/replica.sp`` holds one cell stack on a replica bitline loaded
+  like a real one, driven from WLEN by a copy of the word driver. Its trip ends WLP, which the
+  word drivers take in place of WLEN, and an lv pMOS at each driver (KILL_N) raises the word
+  gate's output, so the word line falls within about 0.3 ns of the trip. The pulse is 0.76 ns at
+  tt and 1.4 ns at ss, and a read splits the bitlines by about 0.95 V at tt instead of the full
+  supply.
+- Precharge off during a write. Waveforms of the column supply showed 1.7 pC in the first
+  nanosecond of each write after a read, when DONE still held precharge on against the write
+  drivers (note "Precharge against the write drivers after a read").
+- A smaller sense-amplifier pair, 2/1 um in place of 16/0.26 um, because the amplifier's charge
+  follows the pair's gate area (note "Sense-amplifier energy against the input pair"). The
+  offset sigma stays at 9.5 mV or less at every corner.
+- The kill device on the word gate rather than on the word line, after the first version fought
+  the word driver on every access (note "Word-line kill device").
+
+The run (``signoff sim signoff/pawretain.toml power --corner tt``, schematic) gave 476.3 uW with
+128 of 128 read bits.
+
+Attempt 3
+---------
+
+The sequencer drew 156.6 uW of this alone with its loads estimated, 127.9 uW of it inside the
+cells: 39.9 uW in the 12 control registers, 25.8 uW in the 16 data registers, 20.3 uW in the 16
+DW latches, 24.6 uW in gates and 16.4 uW in buffers. With the self-timed word line, the previous
+write's word line has closed long before the CLK rise at which the data registers load the next
+word, so the DW latches went. WLEN now drives only the replica, so its buffer is a buf_2. The
+sequencer's netlist also gained estimated wire loads (1 fF a net and 0.5 fF a pin), which the
+whole-macro runs needed to converge (note "Run time of the whole-macro benches").
+
+The run gave 448.0 uW with 128 of 128 read bits, against the specification's limit of 320 uW:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - first circuit (uW)
+     - attempt 3 (uW)
+     - budget (uW)
+   * - ``seq``
+     - 167.8
+     - 135.4
+     - 95
+   * - ``colpre`` (bitlines, precharge, write drivers)
+     - 331.4
+     - 115.2
+     - 60
+   * - ``sa``
+     - 160.3
+     - 100.7
+     - 70
+   * - ``slsw`` (VDDS and VSSS: MK, SEL, word-line and kill pull-ups)
+     - 38.5
+     - 45.1
+     - 40
+   * - ``replica``
+     - none
+     - 17.0
+     - 5
+   * - ``rowdrv``
+     - 4.7
+     - 21.1
+     - 20 with the next three
+   * - ``row``, cells, VSSH
+     - 14.0
+     - 13.5
+     -
+   * - total
+     - 716.7
+     - 448.0
+     - 290
+
+``rowdrv`` rose because, while KILL_N is low, the kill pMOS of every unselected row joins its
+word gate's output (held at VDD) to VDDS, so part of VDDS's charge now comes through the word
+gates instead of the header. The row stays open in ``signoff/pending`` with 448.0 uW as its best
+figure.
+
+The levers not tried yet, largest first: a shorter read pulse (two replica stacks end a read at
+about half the swing, but leave 0.15 ns of write margin at sf, 0 C, where one stack leaves
+0.45 ns, so reads and writes need pulses of their own), write drivers and bitline precharge on a
+reduced swing, clock gating of the control registers in cycles whose inputs do not change, and a
+sense amplifier whose latch devices are smaller at the cost of offset margin (9.5 mV against
+12 mV at ff).

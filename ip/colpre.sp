@@ -1,13 +1,19 @@
 * column precharge and write driver
 .subckt colpre BL BLB PRE_N DONE WREN DW VDD VSS
 
-* precharge gate: on while PRE_N is low or DONE is high
+* precharge gate: on while PRE_N is low, or DONE is high and no write is on
+* DONE falls about 1 ns after SAE, which ends at the CLK fall that also raises WREN, so without
+* the WREN term a read followed by a write ran its write drivers against precharge.
 XAP PRE PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ one NOR input, delay_inv.csv W=0.5u into 5 fF
 XAN PRE PRE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XWIP WRENB WREN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ local inverse of WREN, delay_inv.csv W=0.5u into 5 fF
+XWIN WRENB WREN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XNP1 NM PRE VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ series pair drives 2.5 um of precharge gates, delay_inv.csv
 XNP2 PCB DONE NM VDD sg13_lv_pmos w=1.2u l=0.13u
+XNPW PCB WRENB VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ holds precharge off through a write
 XNN1 PCB PRE VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ turns precharge on, 5 fF of gates
-XNN2 PCB DONE VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XNN2 PCB DONE NW VSS sg13_lv_nmos w=0.8u l=0.13u $ twice XNN1 for the series pair
+XNNW NW WRENB VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * precharge and equaliser
 XPB BL PCB VDD VDD sg13_lv_pmos w=1u l=0.13u $ 100 uA at ss restores 22 fF in 0.3 ns, gmid_lv_pmos.csv ss

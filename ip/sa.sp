@@ -5,8 +5,8 @@
 XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 $ limits the pair's current so it integrates near VGS 0.6 V, gm/ID 7 (gmid_lv_nmos.csv, tt, L=0.26, VGS=0.6); 150 ps to resolve 100 mV at tt
 
 * compare the bitlines
-XINN XN BL TAIL VSS sg13_lv_nmos w=16u l=0.26u ng=16 $ Vt sigma 1.9 mV a device from the kit's 3.9 mV um (sg13g2_moslv_mismatch.lib); a wide pair at low current density gives the latch more signal
-XINP XP BLB TAIL VSS sg13_lv_nmos w=16u l=0.26u ng=16 $ same as XINN
+XINN XN BL TAIL VSS sg13_lv_nmos w=2u l=1u ng=2 $ Vt sigma 2.8 mV a device from the kit's 3.9 mV um (sg13g2_moslv_mismatch.lib); its gate area sets the charge that XN and XP take back each read, so 2 um2 against 4.2 um2 at 16/0.26 for 99 fC against 148 fC a read
+XINP XP BLB TAIL VSS sg13_lv_nmos w=2u l=1u ng=2 $ same as XINN
 
 * regenerate
 XLNN OUTN OUTP XN VSS sg13_lv_nmos w=4u l=0.4u ng=4 $ largest offset term: 1.0 (tt) to 1.3 (ff) mV a mV of its Vt, so area for 3.1 mV sigma (sg13g2_moslv_mismatch.lib)

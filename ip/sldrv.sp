@@ -1,6 +1,12 @@
 * source-line driver
 .subckt sldrv SL MK HD VSSH VSS
-XMN1 SL MK VSS VSS sg13_hv_nmos w=28u l=0.45u ng=7 $ four cells read at once raise SL 36 mV at ss with 20 um, so 28 um for 26 mV against 30 (gmid_hv_nmos.csv, ss, L=0.45, VGS=1.075: 23.4 uA/um)
-XMN2 SL HD VSSH VSS sg13_lv_nmos w=0.5u l=0.13u $ holds SL at VSSH against MN1's leakage; its gate at 0.7 V tunnels 0.96 pA/um (gate_on_lv_nmos.csv, tt, W=1, L=0.13, VGS=0.7, VSB=0.5)
+XMN1 SL MK VSS VSS sg13_hv_nmos w=32u l=0.45u ng=8 $ four cells read at once raise SL 36 mV at ss with 20 um and 33 mV with 28 um while precharge overlaps the word line, so 32 um for 29 mV against 30 (gmid_hv_nmos.csv, ss, L=0.45, VGS=1.075: 23.4 uA/um)
+XMN2 SL HD VSSH VSS sg13_lv_nmos w=0.75u l=0.13u $ restores SL after deselection; its gate at 0.7 V tunnels 0.96 pA/um (gate_on_lv_nmos.csv, tt, W=1, L=0.13, VGS=0.7, VSB=0.5), so no wider within the leakage ratio
+
+* couple HD's edges into SL against MK's
+* MK's edges move SL through MN1's overlap while SL floats between MN1 and MN2. HD moves the other
+* way first at select and together with MK's last 0.7 V at deselection, and its larger swing
+* across 15 fF outweighs MK's, so SL dips below VSSH at select instead of rising.
+XCC SL HD cap_cmim w=3.2u l=3.2u $ 15.4 fF at 1.5 fF/um2 (cornerCAP.lib, cap_carea); bottom plate on HD, which is driven
 XCSL SL VSS cparasitic c=2f
 .ends sldrv

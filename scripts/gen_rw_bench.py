@@ -16,7 +16,7 @@ ADDRESS_BITS = 4
 STEP_PS = 50
 MAX_STEP_NS = 2
 # KLU and the classic reltol take a whole-macro run from about an hour to about half that
-MACRO_OPTIONS = ".options klu reltol=1e-3"
+MACRO_OPTIONS = ".options klu reltol=1e-3 method=trap xmu=0.49"
 
 # every address bit changes between the two words of each pair (0111 to 1000, 0011 to 1100)
 COMPLEMENT_ORDER = [0, 15, 7, 8, 3, 12, 1, 14, 2, 13, 4, 11, 5, 10, 6, 9]
@@ -231,6 +231,10 @@ def unique_operations():
     # read, idle, read; read, write, read
     operations += [Read(7, "case"), Idle(), Read(7, "case"), Idle(), Idle(), Read(8, "case"),
                    Write(9, 0xC3C3), Read(7, "case"), Read(9, "case")]
+
+    # rows one address bit apart take opposite words, so a row left selected corrupts a read
+    operations += [Write(2, 0x6C93), Write(10, 0x936C), Write(8, 0x6C93), Write(12, 0x936C), Write(13, 0x6C93),
+                   Read(12, "case"), Read(8, "case"), Read(10, "case"), Read(2, "case")]
     return operations
 
 
