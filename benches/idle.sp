@@ -1,16 +1,13 @@
 * idle: one row in retention with its rowdrv, slsw and column precharge
 .include ../ip/row.sp
 .include ../ip/rowdrv.sp
-.include ../ip/replica.sp
 .include ../ip/slsw.sp
 .include ../ip/colpre.sp
 
 * one idle row with its own supplies, bitline current probed
 .subckt idle_copy SWON SL0 SL1 SL2 SL3 VDDA VDDR VDDD VDDW VDDC VSSH
 XSW SWON VDDS VSSS VDDW 0 slsw
-* the word-line replica sits on the decoder supply, so rowdrv_pa includes it
-XREP 0 SWON WLP KILL_N VDDD VDDS VSSS VSSH 0 replica
-XRD 0 0 0 0 0 0 0 0 WLP KILL_N MKOK SEL WL VDDD VDDS VSSS 0 rowdrv
+XRD 0 0 0 0 0 0 0 0 0 MKOK SEL WL VDDD VDDS VSSS 0 rowdrv
 XR WL SEL MKOK BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7
 + BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15

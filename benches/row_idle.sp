@@ -7,7 +7,7 @@
 * one row with its own supplies, its decoder, select rails and column precharge, bitline current probed
 .subckt row_copy ADDR SWON SL0 SL1 SL2 SL3 VDDA VDDR VDDD VDDW VDDC VSSH LOW
 XSW SWON VDDS VSSS VDDW 0 slsw
-XRD ADDR ADDR ADDR ADDR LOW LOW LOW LOW LOW VDDD MKOK SEL WL VDDD VDDS VSSS 0 rowdrv
+XRD ADDR ADDR ADDR ADDR LOW LOW LOW LOW LOW MKOK SEL WL VDDD VDDS VSSS 0 rowdrv
 XR WL SEL MKOK BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7
 + BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15

@@ -22,7 +22,12 @@ measuring anything.
 Fix
 ---
 
-Not made yet. The track slots of "Coupling between the row's select tracks" halved MK and HD. The
-drivers in ``slctl`` and ``rowdrv`` must be sized for the extracted loads, and HD must return
-within one cycle at every corner. The source-line rise must be taken from VSS, or the read must
-fail when the line has not reached VSS before the word line opens.
+The row was redrawn compactly (note "Word-line stubs of the compact row"): 132 um long with a
+2.9 um cell pitch, and 27.4 fF on WL, 52.8 fF on MK and 48.2 fF on HD. The source-line rise in
+``read`` is now taken from VSS over the whole word-line pulse, so a line that has not reached VSS
+when the row opens counts in full.
+
+Not made yet: the drivers in ``slctl`` and ``rowdrv`` are still sized for the schematic's
+estimates (7.2, 20 and 8 fF), and the macro benches still simulate the schematic row. Both stay
+open in the list of open items until the drivers are resized for the extracted loads and the
+whole-macro runs on the extracted row fit CI's time budget.

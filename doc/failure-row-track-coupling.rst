@@ -24,3 +24,6 @@ WL and MK, 20.6 fF between MK and HD and 19.5 fF between HD and VSSH. The channe
 1.53 um, which the row's height takes without any other change. The largest terms left are the
 Metal4 shield over WL and MK (37.4 and 35.2 fF to VSS) and the source-line strap beside the word
 line's Metal1 strap in each cell (33.6 fF over the row).
+
+The compact row keeps the empty slots between MK and HD and between HD and VSSH, and WL now has a
+Metal3 track of its own under the cells, so the WL and MK tracks no longer run side by side.

@@ -29,3 +29,35 @@ Every macro bench saves only the outputs that it strobes. The sequencer alone, 1
 so the sequencer's transistors are about a quarter of the cost. The macro benches therefore use
 KLU, reltol 1e-3 and a 2 ns maximum step (``.options`` in each deck), and the other benches keep
 the configuration's reltol of 1e-4.
+
+Convergence after a CLK fall
+----------------------------
+
+With the self-timed word line, ``rw_checker`` and ``decode`` at ss stopped with 'timestep too
+small' (trouble with node ``clk``) about 1.6 ns after a CLK fall, which is when the replica ends
+the word-line pulse. With gear integration the stop moved with the circuit but did not go away:
+estimated wire loads on every net of the sequencer's netlist moved it from 51.5 to 151.8 ns in
+``rw_checker``, and loads on WLEN and WLPB in the replica moved it from 41.6 to 81.6 ns in a
+100 ns cut of ``decode``. Each setting below was run on that cut at ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting, with KLU
+     - result
+   * - reltol 1e-3, gear
+     - stopped at 41.6 ns
+   * - reltol 1e-3, gear, maxord 2
+     - stopped at 41.6 ns
+   * - reltol 1e-3, gear, gmin 1e-11
+     - stopped at 41.6 ns (node ``xseq.xu8.b``)
+   * - reltol 2e-3, gear
+     - reached 100 ns
+   * - reltol 1e-3, trapezoidal
+     - reached 100 ns
+   * - reltol 1e-3, trapezoidal, xmu 0.49
+     - reached 100 ns
+
+The whole-macro benches and ``decode`` therefore use KLU, reltol 1e-3 and trapezoidal
+integration with xmu 0.49, which damps the trapezoidal rule's ringing a little. The other benches
+keep the configuration's gear integration and reltol of 1e-4.

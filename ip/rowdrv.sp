@@ -1,5 +1,5 @@
 * row decoder and word driver
-.subckt rowdrv AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 WLEN KILL_N MKOK SEL WL VDD VDDS VSSS VSS
+.subckt rowdrv AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 WLEN MKOK SEL WL VDD VDDS VSSS VSS
 
 * decode with a NAND4
 XDP0 SELB AT0 VDD VDD sg13_hv_pmos w=1u l=0.45u $ on in idle, so thick oxide; SELB 0.9 ns after the address at tt, 1.7 ns at ss, 5.6 uA/um (gmid_hv_pmos.csv, ss, L=0.45, VGS=-1.075)
@@ -34,11 +34,6 @@ XGN2 GM2 MKOK VSSS VSS sg13_lv_nmos w=2u l=0.13u $ same as XGN0
 * drive the word line
 XWP WL WLB VDDS VDD sg13_lv_pmos w=1u l=0.13u $ 100 uA/um at ss (gmid_lv_pmos.csv, ss, L=0.13, VGS=-1.075) into 16 pass gates; its overlap faces WLB at VDD in idle (off_lv_pmos_tt.csv, W=1, L=0.13, VDS=-1.2)
 XWN WL WLB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 $ holds WL low; 3 um pulls 500 fF to 10 % in 6.7 ns at ss (delay_hv.csv, ss), far above the word line's load
-
-* end the word line on the replica's kill
-* It sits on VDD, not VDDS: gate, source and drain are all at VDD in idle, so it carries nothing,
-* where on VDDS it leaked 42 pA a row into that rail.
-XWK WLB KILL_N VDD VDD sg13_lv_pmos w=1u l=0.13u $ outweighs the word gate's stack for the 0.3 ns until WLEN's pulse ends
 
 * wire loads
 XCSELB SELB VSS cparasitic c=1f

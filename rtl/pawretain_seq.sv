@@ -24,6 +24,7 @@ module pawretain_seq (
     logic [3:0]  address_true;
     logic [3:0]  address_complement;
     logic [15:0] d;
+    logic [15:0] write_data;
 
     logic        data_enable;
     logic        data_clock;
@@ -32,6 +33,8 @@ module pawretain_seq (
     logic        precharge_access_n;
     logic        precharge_hold_n;
     logic        precharge_n;
+    logic        write_n;
+    logic        data_open;
 
     // register the access
     // AT and AC come straight from their own registers, and SWON is registered as CE | act
@@ -89,7 +92,7 @@ module pawretain_seq (
     // Each level gated by CLK changes only at the edge that shuts its gate, so WLEN, WREN and SAE
     // cannot glitch.
     sg13g2_buf_4 swon_buffer (.X(SWON), .A(swon));
-    sg13g2_buf_2 wlen_buffer (.X(WLEN), .A(act & ~CLK));
+    sg13g2_buf_4 wlen_buffer (.X(WLEN), .A(act & ~CLK));
     sg13g2_buf_4 wren_buffer (.X(WREN), .A(wr & ~CLK));
     sg13g2_buf_4 sae_buffer (.X(SAE), .A(read_pending & CLK));
     sg13g2_buf_4 precharge_buffer (.X(PRE_N), .A(precharge_n));
@@ -100,11 +103,18 @@ module pawretain_seq (
         sg13g2_buf_2 complement_buffer (.X(AC[bit_index]), .A(address_complement[bit_index]));
     end
 
-    // drive the write data
-    // d changes only at the CLK rise of a write, and the self-timed word line of the previous
-    // write has closed by then at every corner, so DW needs no latch of its own.
+    // hold the write data
+    // The latch opens only while the buffered WREN and WLEN are both low, so DW cannot
+    // change under a write that is still open when the data registers load the next word.
+    // It also stays shut outside write cycles, because d changes only on writes and every
+    // opening costs clock power in 16 latches.
+    sg13g2_inv_1 write_inv (.Y(write_n), .A(wr));
+    sg13g2_nor3_2 data_open_gate (.Y(data_open), .A(WREN), .B(WLEN), .C(write_n));
+
     for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data
-        sg13g2_buf_2 write_buffer (.X(DW[bit_index]), .A(d[bit_index]));
+        sg13g2_dlhrq_1 write_latch (.Q(write_data[bit_index]), .D(d[bit_index]), .GATE(data_open),
+                                    .RESET_B(RST_N));
+        sg13g2_buf_2 write_buffer (.X(DW[bit_index]), .A(write_data[bit_index]));
     end
 
 endmodule

@@ -16,7 +16,7 @@ ADDRESS_BITS = 4
 STEP_PS = 50
 MAX_STEP_NS = 2
 # KLU and the classic reltol take a whole-macro run from about an hour to about half that
-MACRO_OPTIONS = ".options klu reltol=1e-3 method=trap xmu=0.49"
+MACRO_OPTIONS = ".options klu reltol=1e-3"
 
 # every address bit changes between the two words of each pair (0111 to 1000, 0011 to 1100)
 COMPLEMENT_ORDER = [0, 15, 7, 8, 3, 12, 1, 14, 2, 13, 4, 11, 5, 10, 6, 9]

@@ -14,9 +14,6 @@ SEQ_PORTS = ["CLK", "RST_N", "CE", "WE", "A", "D", "AT", "AC", "DW",
 DEFAULT_KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                            "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 LINE_WIDTH = 100
-# wire estimate for the placed sequencer, about 20 um of Metal2 a net and 5 um a further pin
-WIRE_BASE_FF = 1.0
-WIRE_PER_READER_FF = 0.5
 
 
 class NetlistError(ValueError):
@@ -226,16 +223,8 @@ def to_spice(netlist, kit_pins, subckt="seq", port_order=SEQ_PORTS):
     if not instances:
         raise NetlistError("top module has no cells")
 
-    # estimate each internal net's wire from its fanout
-    port_bits = set(bit for bit, name in nets.items() if name in order)
-    loads = []
-    for bit in sorted((bit for bit in drivers if bit in nets and bit not in port_bits), key=str):
-        capacitance = WIRE_BASE_FF + WIRE_PER_READER_FF * len(readers.get(bit, []))
-        loads.append(f"XW_{nets[bit]} {nets[bit]} VSS cparasitic c={capacitance:g}f")
-
     text = [HEADER, wrap([".subckt", subckt] + order + list(SUPPLIES))]
     text += instances
-    text += loads
     text.append(f".ends {subckt}")
     return "\n".join(text) + "\n"
 
@@ -252,7 +241,7 @@ def convert(netlist_path, kit_path, output_path, subckt="seq", port_order=SEQ_PO
     text = to_spice(netlist, kit_pins, subckt, port_order)
     with open(output_path, "w") as handle:
         handle.write(text)
-    return sum(1 for line in text.splitlines() if line.startswith("X") and not line.startswith("XW_"))
+    return sum(1 for line in text.splitlines() if line.startswith("X"))
 
 
 def main(argv=None):

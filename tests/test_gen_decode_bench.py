@@ -79,8 +79,7 @@ def test_garbled_sequences_fail(sequence):
 def test_deck_loads_every_word_line_and_decodes_each_row():
     text = decode.deck()
     assert text.count("VSSH 0 row_load\n") == decode.ROWS
-    assert "XRD10 AC0 AT1 AC2 AT3 AT0 AC1 AT2 AC3 WLP KILL_N MKOK10 SEL10 WL10" in text
-    assert "XREP WLEN SWON WLP KILL_N" in text
+    assert "XRD10 AC0 AT1 AC2 AT3 AT0 AC1 AT2 AC3 WLEN MKOK10 SEL10 WL10" in text
     assert text.count("sg13_lv_nmos w=0.6u l=0.13u") == 2 * decode.COLUMNS // 4
 
 

@@ -1,6 +1,5 @@
 # Sequencer SPICE generator tests
 
-import json
 import os
 import sys
 
@@ -74,18 +73,3 @@ def test_committed_netlist_ports():
              + [f"AC{i}" for i in range(4)] + [f"DW{i}" for i in range(16)]
              + ["SWON", "WLEN", "PRE_N", "WREN", "SAE", "VDD", "VSS"])
     assert subckt == [".subckt", "seq"] + ports
-
-
-def test_wire_load_follows_fanout(tmp_path):
-    # the nand output feeds a second flop, so its estimate is the base and two pins
-    with open(os.path.join(CASES, "seq_two_cells.json")) as handle:
-        netlist = json.load(handle)
-    module = netlist["modules"]["pair"]
-    module["ports"]["OUT2"] = {"direction": "output", "bits": [6]}
-    module["cells"]["out_flop2"] = dict(module["cells"]["out_flop"],
-                                        connections={"D": [4], "RESET_B": ["1"], "CLK": [3], "Q": [6]})
-    with open(KIT) as handle:
-        kit_pins = gen_seq_spice.read_kit_pins(handle.read())
-    text = gen_seq_spice.to_spice(netlist, kit_pins, "pair", PAIR_PORTS + ["OUT2"])
-    loads = [line for line in text.splitlines() if line.startswith("XW_")]
-    assert loads == ["XW_n4 n4 VSS cparasitic c=2f"]

@@ -48,5 +48,4 @@ def test_read_prints_the_correct_bits():
 
 
 def test_word_line_controls_follow_the_address_in_the_decoder():
-    assert "XRD AT AT AT AT 0 0 0 0 WLP KILL_N MKOK SEL WL VDD VDDS VSSS 0 rowdrv" in read.column_block()
-    assert "XREP WLEN SWON WLP KILL_N" in read.column_block()
+    assert "XRD AT AT AT AT 0 0 0 0 WLEN MKOK SEL WL VDD VDDS VSSS 0 rowdrv" in read.column_block()

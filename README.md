@@ -9,7 +9,8 @@ gate rail of the published scheme, and MN2, an sg13_lv nMOS from VSSH, holds the
 row is idle. VSSH and the clock come from outside the macro.
 
 The circuits are hand-written SPICE on the kit's transistors, sized from the device tables in
-`tables/`. The sequencer is SystemVerilog synthesised into the kit's standard cells and simulated
+`tables/`. A replica cell on a replica bitline ends each word-line pulse, so a read swings its
+bitlines only part way and no word line is open when precharge returns. The sequencer is SystemVerilog synthesised into the kit's standard cells and simulated
 as transistors with the rest of the macro.
 
 ## Block diagram
@@ -17,14 +18,14 @@ as transistors with the rest of the macro.
 ```
  CLK RST_N CE WE A[3:0] D[15:0]
    |    |   |  |    |      |
- +-v----v---v--v----v------v--+ AT/AC[3:0] WLEN +-----------+ WL, SEL    +------------------------------+
- | seq: registers, phases,    |---------------->| rowdrv x16|----------->| row x16                      |
- | read-pending, clock gating |                 | NAND4 and |<-----------|  16 bitcell, 4 sldrv, slctl |
- +---+------------------+-----+                 | word drv  |   MKOK     +--+-------------+-------------+
-     | SWON             | PRE_N WREN DW SAE     +-----------+               | SL0..3      | BL/BLB[15:0]
-     v                  v                                                  |             |
- +--------+   VDDS  +----------------------+  BL/BLB                       |             |
- | slsw   |-------->| colpre x16: precharge|<------------------------------+-------------+
+ +-v----v---v--v----v------v--+ AT/AC[3:0]          +-----------+ WL, SEL  +------------------------------+
+ | seq: registers, phases,    |-------------------->| rowdrv x16|--------->| row x16                      |
+ | read-pending, clock gating | WLEN +---------+ WLP| NAND4 and |<---------|  16 bitcell, 4 sldrv, slctl |
+ +---+------------------+-----+----->| replica |--->| word drv  |   MKOK   +--+-------------+-------------+
+     | SWON             |            +---------+ KILL_N ------->+           | SL0..3      | BL/BLB[15:0]
+     v                  v PRE_N WREN DW SAE                                 |             |
+ +--------+   VDDS  +----------------------+  BL/BLB                        |             |
+ | slsw   |-------->| colpre x16: precharge|<-------------------------------+-------------+
  | hv hdr |   VSSS  | equaliser, write drv |          +--------------------------+
  | hv ftr |-------->| (rows, rowdrv too)   |--------->| sa x16: StrongARM, latch |---> Q[15:0]
  +--------+         +----------------------+          +--------------------------+
@@ -33,15 +34,17 @@ as transistors with the rest of the macro.
 | block | file | contents |
 |---|---|---|
 | `bitcell` | `ip/bitcell.sp` | 6T cell of sg13_lv devices, pull-down sources on the row's source line |
-| `sldrv` | `ip/sldrv.sp` | MN1 (sg13_hv_nmos, SL to VSS) and MN2 (sg13_lv_nmos, VSSH to SL), one per four cells |
+| `sldrv` | `ip/sldrv.sp` | MN1 (sg13_hv_nmos, SL to VSS), MN2 (sg13_lv_nmos, VSSH to SL) and a MIM capacitor from HD to SL, one per four cells |
 | `slctl` | `ip/slctl.sp` | break-before-make control of MK and HD, MKOK sensed at the far end of MK |
 | `row` | `ip/row.sp` | 16 cells, 4 `sldrv`, 1 `slctl` |
-| `rowdrv` | `ip/rowdrv.sp` | static NAND4 decode, WL = WLEN and SEL and MKOK |
+| `rowdrv` | `ip/rowdrv.sp` | static NAND4 decode with SEL pulled down from the complement lines, WL = WLP and SEL and MKOK, kill device |
+| `replica` | `ip/replica.sp` | word-line pulse: a replica cell on a replica bitline, WLP gated off and KILL_N driven at its trip |
 | `slsw` | `ip/slsw.sp` | shared hv header (VDDS) and hv footer (VSSS) for the select chains |
-| `colpre` | `ip/colpre.sp` | precharge while PRE_N is low or DONE is high, equaliser, write drivers |
+| `colpre` | `ip/colpre.sp` | precharge while PRE_N is low, or DONE is high and WREN is low; equaliser, write drivers |
 | `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved, output latch and Q buffer |
-| `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, phases, read-pending register, DW latches |
+| `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, phases, read-pending register |
 | `array`, `pawretain_sram` | generated `ip/array.sp`, `ip/pawretain_sram.sp` | 16 rows; the whole macro |
+| drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 132.0 x 24.7 um |
 
 The macro's ports are CLK, RST_N, CE, WE, A0 to A3, D0 to D15, Q0 to Q15, VDD (periphery),
 VDDA (cells), VSS and VSSH. VDD and VDDA are joined outside the macro and kept apart so that
