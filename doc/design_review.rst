@@ -72,10 +72,8 @@ covers it.
      - Write 0x5555 to row 0 then 0xAAAA to row 15: the data registers change before WREN and
        row 0's word line have fallen, so row 0 can take row 15's data.
      - high
-     - The self-timed word line closes the previous write's row within 1.5 ns of the CLK fall at
-       every corner, long before the data registers load the next word at the CLK rise. The DW
-       latches of the first circuit did the same job and were removed for power.
-     - ``rw_unique`` ordering case (``rw_unique.case_bits``); ``decode``
+     - A latch on each DW line, transparent only while the buffered WREN and WLEN are low.
+     - ``rw_unique`` ordering case (``rw_unique.case_bits``)
    * - R-2
      - An unselected row beside an accessed one sees VDDS and VSSS on full rails, so its select
        chain leaks at full strength.
@@ -115,9 +113,10 @@ covers it.
      - The word line fell about 1 ns after the CLK rise while DONE had turned precharge on, lifting
        the stored 0 to 0.28 V at ff.
      - medium
-     - The self-timed word line ends each pulse within 1.5 ns of the CLK fall, so precharge at the
-       next CLK rise meets closed rows.
-     - ``read``; ``power``
+     - Not fixed in the circuit as built: the self-timed word line that ends each pulse within
+       1.5 ns of the CLK fall is set aside until the whole-macro runs with it converge
+       (``doc/power.rst``, attempts 2 and 3).
+     - listed as open
    * - RV-5
      - ``read`` figures that cannot fail: an unsigned split, no row on ``q_correct``, an SL window
        that ended before the word line.
@@ -128,9 +127,10 @@ covers it.
    * - RV-6
      - ``power`` at 716.7 uW against 320 uW.
      - high
-     - Self-timed word line, precharge off during writes, a smaller sense-amplifier pair, no DW
-       latches (``doc/power.rst``, attempts 2 and 3).
-     - ``power``, listed as unmet at 448.0 uW
+     - Precharge off during writes and a smaller sense-amplifier pair in the circuit as built; the
+       self-timed word line and the removal of the DW latches reached 448.0 uW (``doc/power.rst``,
+       attempts 2 and 3) and are set aside.
+     - ``power``, listed as unmet
    * - RV-7
      - ``sa_offset`` included the kit's cells by an absolute path; the reference copy of ``idle``
        shorted VSSH through MN2 into its grounded source lines.
@@ -140,9 +140,9 @@ covers it.
    * - RV-8
      - A whole-macro deck stopped with 'timestep too small' shortly after a CLK fall.
      - medium
-     - Estimated wire loads on every net of the sequencer's netlist and on the replica's inner
-       nodes (note "Run time of the whole-macro benches").
-     - ``rw_checker`` at every corner
+     - Not found yet. Wire loads, gear and trapezoidal settings moved the stop but did not remove
+       it (note "Run time of the whole-macro benches").
+     - ``rw_checker`` and ``decode`` at every corner; listed as open
    * - RC-1
      - The sense amplifier's offset grows as its pair shrinks while its energy follows the pair.
      - high
@@ -153,16 +153,17 @@ covers it.
      - The word line falls about 1 ns after its trigger through the hv pull-down, so the read
        swing stays large.
      - medium
-     - A kill pMOS at each word driver raises the word gate's output on the switched rail (note
-       "Word-line kill device").
-     - ``power``; ``read``
+     - A kill pMOS at each word driver that raises the word gate's output (note "Word-line kill
+       device"); set aside with the replica.
+     - listed as open
    * - RC-3
      - The word-line pulse had no block of its own, and a replica column in each row would cut
        the leakage ratio.
      - high
-     - ``ip/replica.sp``, outside the rows, with its stack on a source line of its own at VSSH
-       in idle.
-     - ``power``; ``rw_checker`` at every corner; ``idle``
+     - A replica block outside the rows, its cell on a source line of its own at VSSH in idle,
+       reached 8.03 in ``idle`` with the replica counted (``doc/power.rst``, attempt 3); set aside
+       until the whole-macro runs with it converge.
+     - listed as open
    * - RC-4
      - The power budget summed to the limit with no line for the pulse or for holding SL.
      - medium

@@ -117,8 +117,7 @@ The run gave 448.0 uW with 128 of 128 read bits, against the specification's lim
 
 ``rowdrv`` rose because, while KILL_N is low, the kill pMOS of every unselected row joins its
 word gate's output (held at VDD) to VDDS, so part of VDDS's charge now comes through the word
-gates instead of the header. The row stays open in ``signoff/pending`` with 448.0 uW as its best
-figure.
+gates instead of the header. 448.0 uW is the best figure measured.
 
 The levers not tried yet, largest first: a shorter read pulse (two replica stacks end a read at
 about half the swing, but leave 0.15 ns of write margin at sf, 0 C, where one stack leaves
@@ -126,3 +125,40 @@ about half the swing, but leave 0.15 ns of write margin at sf, 0 C, where one st
 reduced swing, clock gating of the control registers in cycles whose inputs do not change, and a
 sense amplifier whose latch devices are smaller at the cost of offset margin (9.5 mV against
 12 mV at ff).
+
+The circuit as built
+--------------------
+
+The replica and the kill devices of attempts 2 and 3 are set aside for now. With them,
+``rw_checker`` and ``decode`` at ss stopped with 'timestep too small' about 1.6 to 2.8 ns after a
+CLK fall, the time of the replica's kill edge (note "Run time of the whole-macro benches"), and
+the same stop later met ``decode`` at ss without the replica, so the cause is not settled. The
+circuit as built keeps the two column changes, which need no pulse: precharge held off while
+WREN is high, and the 2/1 um sense-amplifier pair. Without the self-timed word line the DW
+latches stay, because the word line of a write still closes after the CLK rise. In the CI run named in the README's
+results (schematic, tt) it drew 521.3 uW with 128 of 128 read bits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - uW
+   * - ``seq``
+     - 180.4
+   * - ``colpre``
+     - 145.9
+   * - ``sa``
+     - 100.4
+   * - ``slsw``
+     - 51.8
+   * - ``row`` (``slctl`` and the source-line drivers)
+     - 30.4
+   * - ``rowdrv``, cells, VSSH
+     - 12.5
+   * - total
+     - 521.3
+
+Against the first circuit the columns are 185 uW lower and the sense amplifiers 60 uW lower,
+while the sequencer rose by 13 uW and ``row`` by 23 uW. The sequencer drives the address
+lines, which now also carry the decoder's SEL pull-downs, and ``row`` now holds the source-line
+drivers' MIM capacitors and the new devices of ``slctl``; neither rise was split further.

@@ -33,31 +33,45 @@ the configuration's reltol of 1e-4.
 Convergence after a CLK fall
 ----------------------------
 
-With the self-timed word line, ``rw_checker`` and ``decode`` at ss stopped with 'timestep too
-small' (trouble with node ``clk``) about 1.6 ns after a CLK fall, which is when the replica ends
-the word-line pulse. With gear integration the stop moved with the circuit but did not go away:
-estimated wire loads on every net of the sequencer's netlist moved it from 51.5 to 151.8 ns in
-``rw_checker``, and loads on WLEN and WLPB in the replica moved it from 41.6 to 81.6 ns in a
-100 ns cut of ``decode``. Each setting below was run on that cut at ss:
+With the self-timed word line of attempt 2 in ``doc/power.rst``, ``rw_checker`` and ``decode`` at
+ss stopped with 'timestep too small' (trouble with node ``clk`` or the sequencer's inverted clock
+``n55``) 1.6 to 2.8 ns after a CLK fall, the time of the replica's kill edge. Moving the circuit
+moved the stop rather than removing it: estimated wire loads on every net of the sequencer's
+netlist moved it from 51.5 to 151.8 ns in ``rw_checker`` at ss, and loads on WLEN and WLPB in the
+replica moved it from 41.6 to 81.6 ns in a 100 ns cut of ``decode``. Each setting below was run
+on that cut at ss, with KLU:
 
 .. list-table::
    :header-rows: 1
 
-   * - setting, with KLU
-     - result
+   * - setting
+     - result on the 100 ns cut
+     - result on a whole run at ss
    * - reltol 1e-3, gear
      - stopped at 41.6 ns
-   * - reltol 1e-3, gear, maxord 2
+     - ``rw_checker`` stopped at 151.8 ns
+   * - reltol 1e-3, gear, maxord 2, or itl4 50 to 100
      - stopped at 41.6 ns
+     - not run
    * - reltol 1e-3, gear, gmin 1e-11
      - stopped at 41.6 ns (node ``xseq.xu8.b``)
+     - not run
+   * - reltol 1e-3, gear, chgtol 1e-16
+     - reached 100 ns
+     - not run
    * - reltol 2e-3, gear
      - reached 100 ns
-   * - reltol 1e-3, trapezoidal
+     - ``rw_checker`` stopped at 22.8 ns
+   * - reltol 1e-3, trapezoidal (xmu 0.5 or 0.49)
      - reached 100 ns
-   * - reltol 1e-3, trapezoidal, xmu 0.49
-     - reached 100 ns
+     - ``decode`` stopped at 38.6 ns, ``rw_checker`` at 526 ns
+   * - reltol 2e-3, trapezoidal, xmu 0.49
+     - not run
+     - ``decode`` stopped at 22.7 ns, ``rw_checker`` at 98.6 ns
 
-The whole-macro benches and ``decode`` therefore use KLU, reltol 1e-3 and trapezoidal
-integration with xmu 0.49, which damps the trapezoidal rule's ringing a little. The other benches
-keep the configuration's gear integration and reltol of 1e-4.
+The same cut also reached 100 ns when it was rerun by hand from the deck that signoff had written
+and stopped, so the stop is sensitive to details that should not change the solution. ``decode``
+at ss also stopped at 78.5 ns without the replica, with the sequencer's wire loads, the lumped
+pass-gate loads and trapezoidal integration. The macro benches therefore keep KLU, reltol 1e-3 and gear, on the
+sequencer's netlist without wire loads, which is the set that ran at every corner before; the
+cause is still open.

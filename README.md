@@ -9,8 +9,7 @@ gate rail of the published scheme, and MN2, an sg13_lv nMOS from VSSH, holds the
 row is idle. VSSH and the clock come from outside the macro.
 
 The circuits are hand-written SPICE on the kit's transistors, sized from the device tables in
-`tables/`. A replica cell on a replica bitline ends each word-line pulse, so a read swings its
-bitlines only part way and no word line is open when precharge returns. The sequencer is SystemVerilog synthesised into the kit's standard cells and simulated
+`tables/`. The sequencer is SystemVerilog synthesised into the kit's standard cells and simulated
 as transistors with the rest of the macro.
 
 ## Block diagram
@@ -18,14 +17,14 @@ as transistors with the rest of the macro.
 ```
  CLK RST_N CE WE A[3:0] D[15:0]
    |    |   |  |    |      |
- +-v----v---v--v----v------v--+ AT/AC[3:0]          +-----------+ WL, SEL  +------------------------------+
- | seq: registers, phases,    |-------------------->| rowdrv x16|--------->| row x16                      |
- | read-pending, clock gating | WLEN +---------+ WLP| NAND4 and |<---------|  16 bitcell, 4 sldrv, slctl |
- +---+------------------+-----+----->| replica |--->| word drv  |   MKOK   +--+-------------+-------------+
-     | SWON             |            +---------+ KILL_N ------->+           | SL0..3      | BL/BLB[15:0]
-     v                  v PRE_N WREN DW SAE                                 |             |
- +--------+   VDDS  +----------------------+  BL/BLB                        |             |
- | slsw   |-------->| colpre x16: precharge|<-------------------------------+-------------+
+ +-v----v---v--v----v------v--+ AT/AC[3:0] WLEN +-----------+ WL, SEL    +------------------------------+
+ | seq: registers, phases,    |---------------->| rowdrv x16|----------->| row x16                      |
+ | read-pending, clock gating |                 | NAND4 and |<-----------|  16 bitcell, 4 sldrv, slctl |
+ +---+------------------+-----+                 | word drv  |   MKOK     +--+-------------+-------------+
+     | SWON             | PRE_N WREN DW SAE     +-----------+               | SL0..3      | BL/BLB[15:0]
+     v                  v                                                  |             |
+ +--------+   VDDS  +----------------------+  BL/BLB                       |             |
+ | slsw   |-------->| colpre x16: precharge|<------------------------------+-------------+
  | hv hdr |   VSSS  | equaliser, write drv |          +--------------------------+
  | hv ftr |-------->| (rows, rowdrv too)   |--------->| sa x16: StrongARM, latch |---> Q[15:0]
  +--------+         +----------------------+          +--------------------------+
@@ -37,12 +36,11 @@ as transistors with the rest of the macro.
 | `sldrv` | `ip/sldrv.sp` | MN1 (sg13_hv_nmos, SL to VSS), MN2 (sg13_lv_nmos, VSSH to SL) and a MIM capacitor from HD to SL, one per four cells |
 | `slctl` | `ip/slctl.sp` | break-before-make control of MK and HD, MKOK sensed at the far end of MK |
 | `row` | `ip/row.sp` | 16 cells, 4 `sldrv`, 1 `slctl` |
-| `rowdrv` | `ip/rowdrv.sp` | static NAND4 decode with SEL pulled down from the complement lines, WL = WLP and SEL and MKOK, kill device |
-| `replica` | `ip/replica.sp` | word-line pulse: a replica cell on a replica bitline, WLP gated off and KILL_N driven at its trip |
+| `rowdrv` | `ip/rowdrv.sp` | static NAND4 decode with SEL pulled down from the complement lines, WL = WLEN and SEL and MKOK |
 | `slsw` | `ip/slsw.sp` | shared hv header (VDDS) and hv footer (VSSS) for the select chains |
 | `colpre` | `ip/colpre.sp` | precharge while PRE_N is low, or DONE is high and WREN is low; equaliser, write drivers |
 | `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved, output latch and Q buffer |
-| `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, phases, read-pending register |
+| `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, phases, read-pending register, DW latches |
 | `array`, `pawretain_sram` | generated `ip/array.sp`, `ip/pawretain_sram.sp` | 16 rows; the whole macro |
 | drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 132.0 x 24.7 um |
 
@@ -52,37 +50,53 @@ benches can measure each.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), at the corner given, in one
-run of `.ci/run` on a clean clone of this project, whose `make check` ran
-`signoff run signoff/pawretain.toml -j 8` and ended in SIGNOFF OPEN. The limits are the
+Every figure below is from one run of `.ci/run` on a clean clone of this project at the commit
+that carries this README, whose `make check` ran `signoff run` on `signoff/pawretain.toml` and
+`signoff/row.toml` with `-j 8`. The macro rows come from the schematic: the row is drawn and
+extracted, but the macro benches do not simulate its extracted netlist yet (see the open items).
+The row configuration's figures come from the extracted row. The limits are the
 specification's, and "own row" marks a row that the project added to its configuration.
 
-| row | limit | result | corner | status |
-|---|---|---|---|---|
-| `rw_checker`: checkerboard and inverse, all rows, 100 MHz | at least 512 bits | 512 at each corner | tt ss ff sf fs | met |
-| `rw_unique`: a unique word an address and its inverse | at least 512 bits | 512 | tt | met |
-| `rw_cases` (own row): repeats, write then read, read-idle-read, write ordering | at least 176 bits | 176 | tt | met |
-| `leak_ratio`: idle row, source lines tied to VSS over RRDSV | at least 8 | 8.43 | tt | met |
-| `leak_ratio_stretch` | at least 20 (stretch) | 8.43 | tt | missed |
-| `leak_per_bit`: idle current from VDD a bit | at most 200 pA | 166.3 pA | ff | met |
-| `idle_swon_ratio` (own row): the same ratio while another row is accessed | at least 8 | 1.78 | tt | missed, open |
-| `read_split`: word line to 100 mV split | at most 3 ns | 0.058 to 0.191 ns | worst ss | met |
-| `sl_rise`: source-line rise in a read | at most 30 mV | 26.4 mV | ss | met |
-| `read_penalty`: split time against a grounded source line | at most 10 % (stretch) | 3.6 to 4.6 % | worst fs | met |
-| `sa_offset`: offset sigma, 40 mismatch samples | at most 12 mV | 4.2 to 7.7 mV | worst ff | met |
-| `hold_snm`: mean minus 3 sigma at 1.08 V, 40 samples | at least 60 mV | 198.6 to 228.2 mV | worst sf | met |
-| `power`: alternating reads and writes, 100 MHz | at most 320 uW | 716.7 uW | tt | missed, open |
-| `power_bits` (own row): reads of the power bench | at least 128 bits | 128 | tt | met |
-| `model_leak`, `seq_bench`, `seq_reset`, `seq_slack_slow`, `seq_slack_fast`, `seq_route` | | not measured | | not built yet, open |
+| row | limit | result | corner | source | status |
+|---|---|---|---|---|---|
+| `rw_checker`: checkerboard and inverse, all rows, 100 MHz | at least 512 bits | 512 at each corner | tt ss ff sf fs | schematic | met |
+| `rw_unique`: a unique word an address and its inverse | at least 512 bits | 512 | tt | schematic | met |
+| `rw_cases` (own row): repeats, write then read, read-idle-read, write ordering, rows one address bit apart | at least 240 bits | 240 | tt | schematic | met |
+| `decode_wrong_wl` (own row): word lines opened wrongly or not at all | 0 | 0 at each corner | tt ss ff sf fs | schematic | met |
+| `decode_overlap` (own row): longest time two word lines are above 0.2 V | 0 ns | 0 at each corner | tt ss ff sf fs | schematic | met |
+| `decode_sel_fall` (own row): CLK rise to the old row's SEL low | at most 2 ns | 0.75 to 1.68 ns | worst ss | schematic | met |
+| `leak_ratio`: idle row, source lines tied to VSS over RRDSV | at least 8 | 8.12 | tt | schematic | met |
+| `leak_ratio_stretch` | at least 20 (stretch) | 8.12 | tt | schematic | missed |
+| `leak_per_bit`: idle current from VDD a bit | at most 200 pA | 171.3 pA | ff | schematic | met |
+| `idle_swon_ratio` (own row): the same ratio while another row is accessed | at least 8 | 1.58 | tt | schematic | missed, open |
+| `read_split`: word line to 100 mV split, signed by the stored bit | at most 3 ns | 0.036 to 0.144 ns | worst ss | schematic | met |
+| `sl_rise`: source-line rise above VSS while WL is high | at most 30 mV | 26.5 mV | ss | schematic | met |
+| `read_penalty`: split time against a grounded source line | at most 10 % (stretch) | 2.6 to 3.4 % | worst ff | schematic | met |
+| `read_q_correct` (own row): Q bits of the read row | 16 | 16 at each corner | tt ss ff sf fs | schematic | met |
+| `disturb_flipped` (own row): cells of the selected row flipped, 20 mismatch samples | 0 | 0 | ss sf fs | schematic | met |
+| `disturb_min_diff` (own row): least stored-node difference, 20 samples | at least 540 mV | 578.8 mV | worst ss | schematic | met |
+| `disturb_sl_peak` (own row): SL above VSSH at select | at most 50 mV | 0.85 to 1.73 mV | worst sf | schematic | met |
+| `disturb_sl_under` (own row): SL below VSS at deselection | at most 50 mV | 2.45 to 4.23 mV | worst ff | schematic | met |
+| `disturb_sl_return` (own row): deselection to SL within 10 mV of VSSH | at most 10 ns | 4.2 to 15.9 ns | worst ss | schematic | missed at ss and sf, open |
+| `disturb_hd_return` (own row): deselection to HD high | at most 10 ns | 3.3 to 8.8 ns | worst ss | schematic | met |
+| `disturb_written` (own row): cells of the other row that took the inverse word | 16 | 16 at each corner | tt ss ff sf fs | schematic | met |
+| `sa_offset`: offset sigma, 40 mismatch samples | at most 12 mV | 6.73 to 9.48 mV | worst ff | schematic | met |
+| `hold_snm`: mean minus 3 sigma at 1.08 V, 40 samples | at least 60 mV | 198.6 to 264.4 mV | worst sf | schematic | met |
+| `power`: alternating reads and writes, 100 MHz | at most 320 uW | 521.3 uW | tt | schematic | missed, open |
+| `power_bits` (own row): reads of the power bench | at least 128 bits | 128 | tt | schematic | met |
+| `row_leak_ratio` (`signoff/row.toml`): the drawn row alone in idle | at least 8 | @@RLR@@ | tt | extracted | @@RLRS@@ |
+| row DRC, LVS (`signoff/row.toml`) | zero errors, a match | @@RDRC@@ | | drawn | @@RDRCS@@ |
+| `model_leak`, `seq_bench`, `seq_reset`, `seq_slack_slow`, `seq_slack_fast`, `seq_route` | | not measured | | | not built yet, open |
 
-`read` also prints the MN1 and MN2 overlap on deselection, which is 0 ps at every corner, and the
-VSSH charge of one access, at most 92 fC (tt). The power breakdown at tt is: column precharge and
-write drivers 331.4 uW, sequencer 167.8 uW, sense amplifiers 160.3 uW, select rails (MK, SEL and
-WL pull-ups) 38.5 uW, row control 7.3 uW, decoders 4.7 uW, VSSH 4.8 uW and cells 1.9 uW.
+`read` also prints the MN1 and MN2 overlap on deselection, 0.76 to 1.99 ns with both gates above
+0.3 V (worst ss), and the VSSH charge of one access, up to HD's return, 125 to 171 fC. The power
+breakdown at tt is in `doc/power.rst`. The planted faults of `signoff/pawretain.toml` (pull-down
+sources on VSS, a NAND4 input on the wrong address line, a source-line capacitor tied to VSS) and
+of `signoff/row.toml` (one group's source-line strap across its driver) were each @@FAULTS@@.
 
 ### Idle leakage at ff, 1.32 V, 85 C
 
-`idle.pa_per_bit` is 166.3 pA (schematic, the run above). By device, a bit:
+`idle.pa_per_bit` is 171.3 pA (schematic, the run above). By device, a bit:
 
 | part | pA |
 |---|---|
@@ -92,18 +106,21 @@ WL pull-ups) 38.5 uW, row control 7.3 uW, decoders 4.7 uW, VSSH 4.8 uW and cells
 | cell pull-down on, gate tunnelling | 2.3 |
 | cell pass-gate overlap tunnelling | 1.7 |
 | bitline current through the precharge devices | 3.4 |
-| `slctl` | 16.8 |
-| `rowdrv` | 2.5 |
+| `slctl` | 21.9 |
+| `rowdrv` | 2.4 |
 | `slsw`, whole, counted against one row | 32.9 |
 
-The bench figures (cells, bitlines, `slctl`, `rowdrv`, `slsw`) are from `idle` in the run above.
-The split of the cell current by device comes from a single cell held at the same idle voltages
-at ff in ngspice, and it adds up to the cell current that `idle` measures (110.6 pA a cell).
+The bench figures (bitlines, `slctl`, `rowdrv`, `slsw`) are from `idle` in the run above. The split
+of the cell current by device comes from a single cell held at the same idle voltages at ff in
+ngspice, made for the first circuit, whose cell is unchanged, and it adds up to the cell current
+that `idle` measures (110.6 pA a cell).
 
 ## Commands
 
 ```
 make sim      # the whole macro at typical: rw_unique through signoff
+make layout   # the drawn row into build/gds/row.gds, and its netlist for LVS
+make rules    # LU.b and the wide-metal spacing measured on the built row
 make check    # what CI runs: signoff run on each configuration in signoff/
 ```
 
@@ -111,7 +128,17 @@ make check    # what CI runs: signoff run on each configuration in signoff/
 netlists and the generated benches. `make test` runs the unit tests of the project's own
 generators and measurements, and `make tables` reruns the device sweeps. CI (`.ci/run`) installs
 what it uses, builds everything from source, checks that the generated files equal the committed
-ones, runs the unit tests and then `make check`.
+ones, runs the unit tests, measures the rules on the drawn row and then `make check`.
+
+`layout/row.py` draws the row under the kit's logic rules from the sizes in `ip/`, with gdstk:
+16 cells mirrored in pairs at a 2.9 um pitch, each `sldrv` after its group of four, `slctl` at
+the row end. The row is 132.0 x 24.7 um and its extraction carries 410.9 fF of wiring, 27.4 fF of
+it on WL, 52.8 fF on MK and 48.2 fF on HD. `signoff/row.toml` holds its DRC, LVS, extraction and
+`row_idle`. LVS compares the layout with `build/lvs/row.sp`, the row's netlist less its estimated
+wire loads, which `scripts/gen_lvs_netlist.py` writes. `layout/rules.py` measures LU.b and the
+wide-line spacing, because the specification asks for a measurement of the project's own.
+
+![The drawn row](doc/row-layout.png)
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
 Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only
@@ -120,30 +147,37 @@ open items in `signoff/pending`, which CI prints.
 
 ## Run times
 
-Times of the run above, with `-j 8` on 8 cores, one ngspice thread a run. The whole
-`.ci/run`, with its `signoff run`, took 27 min.
+Times of the run above, with `-j 8` on 8 cores, one ngspice thread a run, taken from the run
+folders' file times. The spec checks of `signoff/pawretain.toml` took 48 min, and the whole
+`.ci/run` @@WALL@@ min, about @@CORE@@ core-minutes. That is over the aim of 60 minutes on 8 cores
+and 200 core-minutes, so a 2-core machine would pass CI's 120-minute stop; it is listed as open.
 
-| bench | one run | runs | `minutes` |
-|---|---|---|---|
-| `rw_unique` (875 ns of the whole macro) | 26.5 min | 1 | 60 |
-| `rw_checker` (675 ns) | 19.2 to 21.1 min | 5 | 60 |
-| `power` (285 ns) | 8.9 min | 1 | 30 |
-| `read` | 2.1 to 2.8 min | 5 | 30 |
-| `idle` | 23 to 25 s | 2 | 10 |
-| `sa_offset` | 5.1 s median, 8.7 s at most | 200 | 10 |
-| `hold_snm` | 0.3 s median, 0.5 s at most | 200 | 5 |
+| bench | one run | runs | core-minutes | `minutes` |
+|---|---|---|---|---|
+| `rw_unique` (965 ns of the whole macro) | 37.7 min | 1 | 37.7 | 60 |
+| `rw_checker` (675 ns) | 24.3 to 27.7 min | 5 | 128.8 | 60 |
+| `decode` (725 ns of the sequencer and 16 decoders) | 14.3 to 15.3 min | 5, and 1 for its fault | 74.1, and about 15 | 30 |
+| `power` (285 ns) | 11.8 min | 1 | 11.8 | 30 |
+| `read` | 3.0 to 4.9 min | 5 | 19.4 | 30 |
+| `disturb` | 0.62 to 0.89 min | 5, and 60 mismatch samples | 48.5 | 5 |
+| `idle` | 0.6 to 0.7 min | 2 | 1.3 | 10 |
+| `sa_offset` | 5 s median, 8 s at most | 200 | 19.7 | 10 |
+| `hold_snm` | 0.3 s median | 200 | 1.0 | 5 |
+| `signoff/row.toml` (DRC, LVS, extraction, `row_idle`) | about 1 min | 1 | about 2 | 10 |
 
-The whole-macro benches use KLU, reltol 1e-3 and a 2 ns maximum step, and save only the outputs
-that they strobe. With the configuration's reltol of 1e-4 the same `rw_unique` run advanced about
-13 ns a minute and was stopped (about an hour in all), and with the sparse solver its operating
-point did not converge. The note "Run time of
-the whole-macro benches" in `doc/` gives each setting that was tried.
+The whole-macro benches and `decode` use KLU, reltol 1e-3 and a 2 ns (`decode` 1 ns) maximum step, and save only
+the outputs that they strobe. The note "Run time of the whole-macro benches" in `doc/` gives each
+setting that was tried, and the runs that stopped with 'timestep too small'.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is
-not built yet (the drawn row and its extraction, the Python model, the sequencer's bench, reset
-test and flow, the project's own rule measurements, the further planted faults and the
-datasheet). The design failures met so far are described in `doc/`, and
-`doc/design_review.rst` keeps the findings of the design review with the test or run that covers
-each.
+not built yet: the Python model, the sequencer's bench, reset test and flow, the second circuit
+fault and the logic fault, and the datasheet. It also holds the open design items. The macro
+benches do not simulate the extracted row yet, because its word line, MK and HD carry more than
+the schematic's estimates and the drivers are not resized for them. The self-timed word line of
+`doc/power.rst` (attempts 2 and 3, 448.0 uW) is set aside, because whole-macro runs with it
+stopped at ss with 'timestep too small', and with it the fix for precharge meeting an open word
+line. The crossing runs are not made yet. The design failures met so far are described in
+`doc/`, and `doc/design_review.rst` keeps the findings of the design review with the test or run
+that covers each.
