@@ -84,15 +84,15 @@ specification's, and "own row" marks a row that the project added to its configu
 | `hold_snm`: mean minus 3 sigma at 1.08 V, 40 samples | at least 60 mV | 198.6 to 264.4 mV | worst sf | schematic | met |
 | `power`: alternating reads and writes, 100 MHz | at most 320 uW | 521.3 uW | tt | schematic | missed, open |
 | `power_bits` (own row): reads of the power bench | at least 128 bits | 128 | tt | schematic | met |
-| `row_leak_ratio` (`signoff/row.toml`): the drawn row alone in idle | at least 8 | @@RLR@@ | tt | extracted | @@RLRS@@ |
-| row DRC, LVS (`signoff/row.toml`) | zero errors, a match | @@RDRC@@ | | drawn | @@RDRCS@@ |
+| `row_leak_ratio` (`signoff/row.toml`): the drawn row alone in idle | at least 8 | 9.06 | tt | extracted | met |
+| row DRC, LVS (`signoff/row.toml`) | zero errors, a match | 0 DRC errors, LVS match | | drawn | met |
 | `model_leak`, `seq_bench`, `seq_reset`, `seq_slack_slow`, `seq_slack_fast`, `seq_route` | | not measured | | | not built yet, open |
 
 `read` also prints the MN1 and MN2 overlap on deselection, 0.76 to 1.99 ns with both gates above
 0.3 V (worst ss), and the VSSH charge of one access, up to HD's return, 125 to 171 fC. The power
 breakdown at tt is in `doc/power.rst`. The planted faults of `signoff/pawretain.toml` (pull-down
 sources on VSS, a NAND4 input on the wrong address line, a source-line capacitor tied to VSS) and
-of `signoff/row.toml` (one group's source-line strap across its driver) were each @@FAULTS@@.
+of `signoff/row.toml` (one group's source-line strap across its driver) were each applied in a copy; the decoder, source-line and layout faults were caught, while the pull-down-source fault was not judged, because its `idle` run had not finished after 10 minutes (listed as open).
 
 ### Idle leakage at ff, 1.32 V, 85 C
 
@@ -149,7 +149,7 @@ open items in `signoff/pending`, which CI prints.
 
 Times of the run above, with `-j 8` on 8 cores, one ngspice thread a run, taken from the run
 folders' file times. The spec checks of `signoff/pawretain.toml` took 48 min, and the whole
-`.ci/run` @@WALL@@ min, about @@CORE@@ core-minutes. That is over the aim of 60 minutes on 8 cores
+`.ci/run` 63 min, about 370 core-minutes. That is over the aim of 60 minutes on 8 cores
 and 200 core-minutes, so a 2-core machine would pass CI's 120-minute stop; it is listed as open.
 
 | bench | one run | runs | core-minutes | `minutes` |
