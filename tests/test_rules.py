@@ -183,7 +183,7 @@ def test_missing_gds_fails(tmp_path):
 
 
 def test_garbled_gds_fails():
-    result = script(os.path.join(CASES, "rules_garbled.gds"))
+    result = script(os.path.join(CASES, "rules_garbled.txt"))
     assert result.returncode != 0
     assert "error" in result.stdout
 
