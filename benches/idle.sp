@@ -95,54 +95,54 @@ XREF SWOFF 0 0 0 0 VDDA2 VDDR2 VDDD2 VDDW2 VDDC2 VSSH2 idle_copy
 XSWON SWHIGH SLC0 SLC1 SLC2 SLC3 VDDA3 VDDR3 VDDD3 VDDW3 VDDC3 VSSH3 idle_copy
 
 * cell data, a checkerboard
-.ic v(xrrdsv.xr.xc0.q)=0 v(xrrdsv.xr.xc0.qb)={vdd}
-+ v(xrrdsv.xr.xc1.q)={vdd} v(xrrdsv.xr.xc1.qb)=0
-+ v(xrrdsv.xr.xc2.q)=0 v(xrrdsv.xr.xc2.qb)={vdd}
-+ v(xrrdsv.xr.xc3.q)={vdd} v(xrrdsv.xr.xc3.qb)=0
-+ v(xrrdsv.xr.xc4.q)=0 v(xrrdsv.xr.xc4.qb)={vdd}
-+ v(xrrdsv.xr.xc5.q)={vdd} v(xrrdsv.xr.xc5.qb)=0
-+ v(xrrdsv.xr.xc6.q)=0 v(xrrdsv.xr.xc6.qb)={vdd}
-+ v(xrrdsv.xr.xc7.q)={vdd} v(xrrdsv.xr.xc7.qb)=0
-+ v(xrrdsv.xr.xc8.q)=0 v(xrrdsv.xr.xc8.qb)={vdd}
-+ v(xrrdsv.xr.xc9.q)={vdd} v(xrrdsv.xr.xc9.qb)=0
-+ v(xrrdsv.xr.xc10.q)=0 v(xrrdsv.xr.xc10.qb)={vdd}
-+ v(xrrdsv.xr.xc11.q)={vdd} v(xrrdsv.xr.xc11.qb)=0
-+ v(xrrdsv.xr.xc12.q)=0 v(xrrdsv.xr.xc12.qb)={vdd}
-+ v(xrrdsv.xr.xc13.q)={vdd} v(xrrdsv.xr.xc13.qb)=0
-+ v(xrrdsv.xr.xc14.q)=0 v(xrrdsv.xr.xc14.qb)={vdd}
-+ v(xrrdsv.xr.xc15.q)={vdd} v(xrrdsv.xr.xc15.qb)=0
-+ v(xref.xr.xc0.q)=0 v(xref.xr.xc0.qb)={vdd}
-+ v(xref.xr.xc1.q)={vdd} v(xref.xr.xc1.qb)=0
-+ v(xref.xr.xc2.q)=0 v(xref.xr.xc2.qb)={vdd}
-+ v(xref.xr.xc3.q)={vdd} v(xref.xr.xc3.qb)=0
-+ v(xref.xr.xc4.q)=0 v(xref.xr.xc4.qb)={vdd}
-+ v(xref.xr.xc5.q)={vdd} v(xref.xr.xc5.qb)=0
-+ v(xref.xr.xc6.q)=0 v(xref.xr.xc6.qb)={vdd}
-+ v(xref.xr.xc7.q)={vdd} v(xref.xr.xc7.qb)=0
-+ v(xref.xr.xc8.q)=0 v(xref.xr.xc8.qb)={vdd}
-+ v(xref.xr.xc9.q)={vdd} v(xref.xr.xc9.qb)=0
-+ v(xref.xr.xc10.q)=0 v(xref.xr.xc10.qb)={vdd}
-+ v(xref.xr.xc11.q)={vdd} v(xref.xr.xc11.qb)=0
-+ v(xref.xr.xc12.q)=0 v(xref.xr.xc12.qb)={vdd}
-+ v(xref.xr.xc13.q)={vdd} v(xref.xr.xc13.qb)=0
-+ v(xref.xr.xc14.q)=0 v(xref.xr.xc14.qb)={vdd}
-+ v(xref.xr.xc15.q)={vdd} v(xref.xr.xc15.qb)=0
-+ v(xswon.xr.xc0.q)=0 v(xswon.xr.xc0.qb)={vdd}
-+ v(xswon.xr.xc1.q)={vdd} v(xswon.xr.xc1.qb)=0
-+ v(xswon.xr.xc2.q)=0 v(xswon.xr.xc2.qb)={vdd}
-+ v(xswon.xr.xc3.q)={vdd} v(xswon.xr.xc3.qb)=0
-+ v(xswon.xr.xc4.q)=0 v(xswon.xr.xc4.qb)={vdd}
-+ v(xswon.xr.xc5.q)={vdd} v(xswon.xr.xc5.qb)=0
-+ v(xswon.xr.xc6.q)=0 v(xswon.xr.xc6.qb)={vdd}
-+ v(xswon.xr.xc7.q)={vdd} v(xswon.xr.xc7.qb)=0
-+ v(xswon.xr.xc8.q)=0 v(xswon.xr.xc8.qb)={vdd}
-+ v(xswon.xr.xc9.q)={vdd} v(xswon.xr.xc9.qb)=0
-+ v(xswon.xr.xc10.q)=0 v(xswon.xr.xc10.qb)={vdd}
-+ v(xswon.xr.xc11.q)={vdd} v(xswon.xr.xc11.qb)=0
-+ v(xswon.xr.xc12.q)=0 v(xswon.xr.xc12.qb)={vdd}
-+ v(xswon.xr.xc13.q)={vdd} v(xswon.xr.xc13.qb)=0
-+ v(xswon.xr.xc14.q)=0 v(xswon.xr.xc14.qb)={vdd}
-+ v(xswon.xr.xc15.q)={vdd} v(xswon.xr.xc15.qb)=0
+.ic v(xrrdsv.xr.xc0_q)=0 v(xrrdsv.xr.xc0_qb)={vdd}
++ v(xrrdsv.xr.xc1_q)={vdd} v(xrrdsv.xr.xc1_qb)=0
++ v(xrrdsv.xr.xc2_q)=0 v(xrrdsv.xr.xc2_qb)={vdd}
++ v(xrrdsv.xr.xc3_q)={vdd} v(xrrdsv.xr.xc3_qb)=0
++ v(xrrdsv.xr.xc4_q)=0 v(xrrdsv.xr.xc4_qb)={vdd}
++ v(xrrdsv.xr.xc5_q)={vdd} v(xrrdsv.xr.xc5_qb)=0
++ v(xrrdsv.xr.xc6_q)=0 v(xrrdsv.xr.xc6_qb)={vdd}
++ v(xrrdsv.xr.xc7_q)={vdd} v(xrrdsv.xr.xc7_qb)=0
++ v(xrrdsv.xr.xc8_q)=0 v(xrrdsv.xr.xc8_qb)={vdd}
++ v(xrrdsv.xr.xc9_q)={vdd} v(xrrdsv.xr.xc9_qb)=0
++ v(xrrdsv.xr.xc10_q)=0 v(xrrdsv.xr.xc10_qb)={vdd}
++ v(xrrdsv.xr.xc11_q)={vdd} v(xrrdsv.xr.xc11_qb)=0
++ v(xrrdsv.xr.xc12_q)=0 v(xrrdsv.xr.xc12_qb)={vdd}
++ v(xrrdsv.xr.xc13_q)={vdd} v(xrrdsv.xr.xc13_qb)=0
++ v(xrrdsv.xr.xc14_q)=0 v(xrrdsv.xr.xc14_qb)={vdd}
++ v(xrrdsv.xr.xc15_q)={vdd} v(xrrdsv.xr.xc15_qb)=0
++ v(xref.xr.xc0_q)=0 v(xref.xr.xc0_qb)={vdd}
++ v(xref.xr.xc1_q)={vdd} v(xref.xr.xc1_qb)=0
++ v(xref.xr.xc2_q)=0 v(xref.xr.xc2_qb)={vdd}
++ v(xref.xr.xc3_q)={vdd} v(xref.xr.xc3_qb)=0
++ v(xref.xr.xc4_q)=0 v(xref.xr.xc4_qb)={vdd}
++ v(xref.xr.xc5_q)={vdd} v(xref.xr.xc5_qb)=0
++ v(xref.xr.xc6_q)=0 v(xref.xr.xc6_qb)={vdd}
++ v(xref.xr.xc7_q)={vdd} v(xref.xr.xc7_qb)=0
++ v(xref.xr.xc8_q)=0 v(xref.xr.xc8_qb)={vdd}
++ v(xref.xr.xc9_q)={vdd} v(xref.xr.xc9_qb)=0
++ v(xref.xr.xc10_q)=0 v(xref.xr.xc10_qb)={vdd}
++ v(xref.xr.xc11_q)={vdd} v(xref.xr.xc11_qb)=0
++ v(xref.xr.xc12_q)=0 v(xref.xr.xc12_qb)={vdd}
++ v(xref.xr.xc13_q)={vdd} v(xref.xr.xc13_qb)=0
++ v(xref.xr.xc14_q)=0 v(xref.xr.xc14_qb)={vdd}
++ v(xref.xr.xc15_q)={vdd} v(xref.xr.xc15_qb)=0
++ v(xswon.xr.xc0_q)=0 v(xswon.xr.xc0_qb)={vdd}
++ v(xswon.xr.xc1_q)={vdd} v(xswon.xr.xc1_qb)=0
++ v(xswon.xr.xc2_q)=0 v(xswon.xr.xc2_qb)={vdd}
++ v(xswon.xr.xc3_q)={vdd} v(xswon.xr.xc3_qb)=0
++ v(xswon.xr.xc4_q)=0 v(xswon.xr.xc4_qb)={vdd}
++ v(xswon.xr.xc5_q)={vdd} v(xswon.xr.xc5_qb)=0
++ v(xswon.xr.xc6_q)=0 v(xswon.xr.xc6_qb)={vdd}
++ v(xswon.xr.xc7_q)={vdd} v(xswon.xr.xc7_qb)=0
++ v(xswon.xr.xc8_q)=0 v(xswon.xr.xc8_qb)={vdd}
++ v(xswon.xr.xc9_q)={vdd} v(xswon.xr.xc9_qb)=0
++ v(xswon.xr.xc10_q)=0 v(xswon.xr.xc10_qb)={vdd}
++ v(xswon.xr.xc11_q)={vdd} v(xswon.xr.xc11_qb)=0
++ v(xswon.xr.xc12_q)=0 v(xswon.xr.xc12_qb)={vdd}
++ v(xswon.xr.xc13_q)={vdd} v(xswon.xr.xc13_qb)=0
++ v(xswon.xr.xc14_q)=0 v(xswon.xr.xc14_qb)={vdd}
++ v(xswon.xr.xc15_q)={vdd} v(xswon.xr.xc15_qb)=0
 
 .options abstol=1e-16
 .control

@@ -145,7 +145,7 @@ def initial_conditions(word):
     for name in ("a", "b"):
         for column in range(COLUMNS):
             true, complement = ("{vdd}", "{vssh}") if bit(word, column) else ("{vssh}", "{vdd}")
-            words.append(f"v(xr{name}.xc{column}.q)={true} v(xr{name}.xc{column}.qb)={complement}")
+            words.append(f"v(xr{name}.xc{column}_q)={true} v(xr{name}.xc{column}_qb)={complement}")
     for column in range(COLUMNS):
         words.append(f"v(xsa{column}.ql)=0 v(xsa{column}.qlb)={{vdd}}")
     return ".ic " + "\n+ ".join(words)
@@ -163,7 +163,7 @@ def larger(name, value):
 
 def stored_difference(row, column, word):
     """Vector of a cell's stored-node difference, positive while it holds its bit of word."""
-    true, complement = f"v(xr{row}.xc{column}.q)", f"v(xr{row}.xc{column}.qb)"
+    true, complement = f"v(xr{row}.xc{column}_q)", f"v(xr{row}.xc{column}_qb)"
     return f"{true} - {complement}" if bit(word, column) else f"{complement} - {true}"
 
 
@@ -247,7 +247,7 @@ def deck(read_row=READ_ROW, written_row=WRITTEN_ROW, word=READ_WORD):
              ".control"]
     saves = ["v(sela)", "v(mkoka)", "v(xra.hd)", "v(xra.mk)", "v(wla)", "v(wlb)"]
     saves += [f"v(sla{group})" for group in range(4)] + [f"v(at{index})" for index in range(ADDRESS_BITS)]
-    saves += [f"v(xr{name}.xc{column}.q) v(xr{name}.xc{column}.qb)" for name in "ab" for column in range(COLUMNS)]
+    saves += [f"v(xr{name}.xc{column}_q) v(xr{name}.xc{column}_qb)" for name in "ab" for column in range(COLUMNS)]
     saves += [f"v(q{column})" for column in range(COLUMNS)]
     text += [f"save {' '.join(saves[index:index + 8])}" for index in range(0, len(saves), 8)]
     text.append(f"tran {STEP_PS}p {STOP_NS:g}n 0 {MAX_STEP_PS}p")

@@ -45,7 +45,7 @@ def initial_conditions(instances):
             for column in range(COLUMNS):
                 high = stored(row, column)
                 true, complement = ("{vdd}", "0") if high else ("0", "{vdd}")
-                words.append(f"v({instance}.xr{row}.xc{column}.q)={true} v({instance}.xr{row}.xc{column}.qb)={complement}")
+                words.append(f"v({instance}.xr{row}.xc{column}_q)={true} v({instance}.xr{row}.xc{column}_qb)={complement}")
     return ".ic " + "\n+ ".join(words)
 
 

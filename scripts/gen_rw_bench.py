@@ -161,7 +161,7 @@ def power_up_states():
     for row in range(2 ** ADDRESS_BITS):
         for column in range(WORD_BITS):
             true, complement = ("{vdd}", "0") if (row + column) % 2 else ("0", "{vdd}")
-            words.append(f"v(xdut.xarr.xr{row}.xc{column}.q)={true} v(xdut.xarr.xr{row}.xc{column}.qb)={complement}")
+            words.append(f"v(xdut.xarr.xr{row}.xc{column}_q)={true} v(xdut.xarr.xr{row}.xc{column}_qb)={complement}")
     for column in range(WORD_BITS):
         words.append(f"v(xdut.xsa{column}.ql)=0 v(xdut.xsa{column}.qlb)={{vdd}}")
     return ".ic " + "\n+ ".join(words)

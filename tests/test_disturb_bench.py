@@ -62,14 +62,14 @@ def test_every_source_line_sees_both_values():
 
 
 def test_stored_difference_is_signed_by_the_bit():
-    assert disturb.stored_difference("a", 0, 0b01) == "v(xra.xc0.q) - v(xra.xc0.qb)"
-    assert disturb.stored_difference("a", 1, 0b01) == "v(xra.xc1.qb) - v(xra.xc1.q)"
+    assert disturb.stored_difference("a", 0, 0b01) == "v(xra.xc0_q) - v(xra.xc0_qb)"
+    assert disturb.stored_difference("a", 1, 0b01) == "v(xra.xc1_qb) - v(xra.xc1_q)"
 
 
 def test_initial_conditions_start_both_rows_in_retention():
     text = disturb.initial_conditions(0b10)
-    assert "v(xra.xc0.q)={vssh} v(xra.xc0.qb)={vdd}" in text
-    assert "v(xrb.xc1.q)={vdd} v(xrb.xc1.qb)={vssh}" in text
+    assert "v(xra.xc0_q)={vssh} v(xra.xc0_qb)={vdd}" in text
+    assert "v(xrb.xc1_q)={vdd} v(xrb.xc1_qb)={vssh}" in text
     assert text.count(".xc") == 2 * 2 * disturb.COLUMNS
 
 

@@ -131,14 +131,14 @@ def test_accessed_row_holds_the_inverse_of_the_others():
 def test_initial_conditions_force_both_cell_nodes():
     text = read.initial_conditions(["xdut"])
     assert text.startswith(".ic ")
-    assert "v(xdut.xr0.xc1.q)={vdd} v(xdut.xr0.xc1.qb)=0" in text
-    assert "v(xdut.xr3.xc1.q)=0 v(xdut.xr3.xc1.qb)={vdd}" in text
+    assert "v(xdut.xr0.xc1_q)={vdd} v(xdut.xr0.xc1_qb)=0" in text
+    assert "v(xdut.xr3.xc1_q)=0 v(xdut.xr3.xc1_qb)={vdd}" in text
     assert text.count("v(xdut.") == 2 * read.ROWS * read.COLUMNS
 
 
 def test_power_up_states_cover_every_cell_and_latch():
     text = rw.power_up_states()
     assert text.count(".xc") == 2 * 256
-    assert "v(xdut.xarr.xr0.xc0.q)=0 v(xdut.xarr.xr0.xc0.qb)={vdd}" in text
-    assert "v(xdut.xarr.xr0.xc1.q)={vdd} v(xdut.xarr.xr0.xc1.qb)=0" in text
+    assert "v(xdut.xarr.xr0.xc0_q)=0 v(xdut.xarr.xr0.xc0_qb)={vdd}" in text
+    assert "v(xdut.xarr.xr0.xc1_q)={vdd} v(xdut.xarr.xr0.xc1_qb)=0" in text
     assert text.count(".ql)=0") == 16
