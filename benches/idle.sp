@@ -144,7 +144,9 @@ XSWON SWHIGH SLC0 SLC1 SLC2 SLC3 VDDA3 VDDR3 VDDD3 VDDW3 VDDC3 VSSH3 idle_copy
 + v(xswon.xr.xc14_q)=0 v(xswon.xr.xc14_qb)={vdd}
 + v(xswon.xr.xc15_q)={vdd} v(xswon.xr.xc15_qb)=0
 
-.options abstol=1e-16
+* Hold abstol at 1 fA, far under the pA figures. At 0.1 fA a row whose cells draw nA
+* (pull-down sources on VSS) stalls Newton at rounding level.
+.options abstol=1e-15
 .control
 tran 1n 1.2u
 let bl_rrdsv = i(v.xrrdsv.vbl0) + i(v.xrrdsv.vblb0) + i(v.xrrdsv.vbl1) + i(v.xrrdsv.vblb1) + i(v.xrrdsv.vbl2) + i(v.xrrdsv.vblb2) + i(v.xrrdsv.vbl3) + i(v.xrrdsv.vblb3) + i(v.xrrdsv.vbl4) + i(v.xrrdsv.vblb4) + i(v.xrrdsv.vbl5) + i(v.xrrdsv.vblb5) + i(v.xrrdsv.vbl6) + i(v.xrrdsv.vblb6) + i(v.xrrdsv.vbl7) + i(v.xrrdsv.vblb7) + i(v.xrrdsv.vbl8) + i(v.xrrdsv.vblb8) + i(v.xrrdsv.vbl9) + i(v.xrrdsv.vblb9) + i(v.xrrdsv.vbl10) + i(v.xrrdsv.vblb10) + i(v.xrrdsv.vbl11) + i(v.xrrdsv.vblb11) + i(v.xrrdsv.vbl12) + i(v.xrrdsv.vblb12) + i(v.xrrdsv.vbl13) + i(v.xrrdsv.vblb13) + i(v.xrrdsv.vbl14) + i(v.xrrdsv.vblb14) + i(v.xrrdsv.vbl15) + i(v.xrrdsv.vblb15)
