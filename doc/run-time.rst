@@ -30,6 +30,45 @@ so the sequencer's transistors are about a quarter of the cost. The macro benche
 KLU, reltol 1e-3 and a 2 ns maximum step (``.options`` in each deck), and the other benches keep
 the configuration's reltol of 1e-4.
 
+Where the time goes
+-------------------
+
+A 100 ns cut of ``decode`` at tt (the sequencer and 16 decoders with their lumped row loads,
+2,692 PSP devices, 1,472 of them in the sequencer) was timed with ngspice's ``rusage`` on the deck
+that signoff writes. Of its 121 s, 111 s went to loading the matrix, that is to evaluating the
+PSP devices, and 6 s to factoring and solving it. The run took 1,272 time points (256 of them
+rejected) and 5,725 Newton iterations, about 20 ms an iteration. So the run time follows the
+number of devices times the iterations, and the solver is not the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting on the 100 ns cut
+     - iterations
+     - time points (rejected)
+   * - KLU, reltol 1e-3, gear (as the benches run)
+     - 5,725
+     - 1,272 (256)
+   * - the same with reltol 3e-3
+     - 4,242
+     - 778 (91)
+   * - the same with trapezoidal integration
+     - 10,610
+     - 768 (112)
+   * - the same with abstol 1e-10 and vntol 1e-4
+     - 5,529
+     - 1,272 (256)
+   * - the same with chgtol 1e-15 and xmu 0.5
+     - 10,818
+     - 2,863 (751)
+   * - the same with a 0.1 fF shunt on every node (cshunt)
+     - 5,723
+     - 1,267 (253)
+
+Only a looser reltol saves time, about a quarter, and reltol 2e-3 already stopped ``rw_checker``
+at ss (above), so the benches keep reltol 1e-3. With the drawn row's extraction in place of the
+schematic row, ``rw_checker`` at tt took 30.8 min against 24.3 to 27.7 min before.
+
 Convergence after a CLK fall
 ----------------------------
 
