@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq netlists benches layout rules tables test sim check clean
+.PHONY: all seq netlists benches layout rules tables test sim check crossings clean
 
 all: seq netlists benches layout
 
@@ -55,6 +55,18 @@ check: all
 		echo "signoff run $$config -j $(JOBS)"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# crossing corners, outside CI: each block's shortest bench, nominal, two runs at a time
+CROSSINGS := ss_hot,ff_hot_low,ff_cold,ff_cap_wcs,ss_cap_bcs
+crossings: SHELL := /bin/bash
+crossings: .SHELLFLAGS := -o pipefail -c
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	signoff sim signoff/crossings/crossings.toml decode read idle disturb hold_snm sa_offset \
+		--corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/runs 2>&1 \
+		| tee build/crossings/crossings.log
 
 clean:
 	rm -rf build
