@@ -56,8 +56,10 @@ check: all
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
-# crossing corners, outside CI: each block's shortest bench, nominal, two runs at a time
+# crossing corners, outside CI
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,ff_cap_wcs,ss_cap_bcs
+
+# Run the recipe under pipefail, so that tee does not hide a run that gave no value.
 crossings: SHELL := /bin/bash
 crossings: .SHELLFLAGS := -o pipefail -c
 

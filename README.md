@@ -122,6 +122,7 @@ make sim      # the whole macro at typical: rw_unique through signoff
 make layout   # the drawn row into build/gds/row.gds, and its netlist for LVS
 make rules    # LU.b and the wide-metal spacing measured on the built row
 make check    # what CI runs: signoff run on each configuration in signoff/
+make crossings  # each block's shortest bench at the crossing corners, outside CI (doc/crossings.rst)
 ```
 
 `make all` synthesises the sequencer with Yosys and writes its SPICE netlist, the array and top
@@ -178,6 +179,8 @@ benches do not simulate the extracted row yet, because its word line, MK and HD 
 the schematic's estimates and the drivers are not resized for them. The self-timed word line of
 `doc/power.rst` (attempts 2 and 3, 448.0 uW) is set aside, because whole-macro runs with it
 stopped at ss with 'timestep too small', and with it the fix for precharge meeting an open word
-line. The crossing runs are not made yet. The design failures met so far are described in
+line. The crossing runs (`doc/crossings.rst`) miss the source line's return after deselection at
+slow, its rise at fast and hot, and the leakage ratio at the hot crossings, and `decode` stopped at
+slow with best-case capacitors. The design failures met so far are described in
 `doc/`, and `doc/design_review.rst` keeps the findings of the design review with the test or run
 that covers each.
