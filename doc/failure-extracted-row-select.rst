@@ -27,7 +27,7 @@ The row was redrawn compactly (note "Word-line stubs of the compact row"): 132 u
 ``read`` is now taken from VSS over the whole word-line pulse, so a line that has not reached VSS
 when the row opens counts in full.
 
-Not made yet: the drivers in ``slctl`` and ``rowdrv`` are still sized for the schematic's
-estimates (7.2, 20 and 8 fF), and the macro benches still simulate the schematic row. Both stay
-open in the list of open items until the drivers are resized for the extracted loads and the
-whole-macro runs on the extracted row fit CI's time budget.
+``slctl`` and MN2 are now resized for the extracted loads (note "Select and deselect timing on
+the extracted row"), and every bench that holds the row simulates its extraction. The word
+driver in ``rowdrv`` is still sized for the schematic's estimate of WL, and the select timing
+at ss is still outside its budget.

@@ -84,3 +84,10 @@ is 2.66 ns at ss and MKOK rises 1.36 ns before the clock falls, against a budget
 2 ns. At deselection MK waits at MN1's threshold (0.71 V at ss) while HD rises, so the gates
 overlap by 2 ns above 0.3 V at ss, and ``read.vssh_fc`` is 168 fC against 127 fC with the first
 circuit.
+
+With the drawn row's extraction in every bench, the same figures at ss became 15.3 ns for
+``sl_return_ns`` and 10.05 ns for ``hd_return_ns``, after ``slctl`` and MN2 (now 1.2 um) were
+resized for the extracted loads (note "Select and deselect timing on the extracted row"). At tt
+they are 9.35 and 5.10 ns. MN2 is held at 1.2 um by the leakage ratio, which is 8.08 at tt on the
+extracted row. Most of the source-line return at ss is still spent waiting for MK to fall to
+MN1's threshold, so the return stays open at ss until the interlock is faster.
