@@ -50,10 +50,12 @@ benches can measure each.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of this project at the commit
-that carries this README, whose `make check` ran `signoff run` on `signoff/pawretain.toml` and
-`signoff/row.toml` with `-j 8`. The macro rows come from the schematic: the row is drawn and
-extracted, but the macro benches do not simulate its extracted netlist yet (see the open items).
+Every figure below is from one run of `.ci/run` on a clean clone, whose `make check` ran
+`signoff run` on `signoff/pawretain.toml` and `signoff/row.toml` with `-j 8`, before the macro
+benches were moved onto the drawn row. The macro rows of that run come from the schematic row.
+Every bench that holds the row now simulates its extraction, and the row's control has been
+resized for it; that version has had single-bench runs only (`doc/failure-extracted-row-timing.rst`,
+`doc/crossings.rst`), not a full `.ci/run`, so the table is not yet its result.
 The row configuration's figures come from the extracted row. The limits are the
 specification's, and "own row" marks a row that the project added to its configuration.
 
