@@ -56,7 +56,7 @@ FINGER_MAX = 2000
 # The free slots keep MK, HD and the SL straps apart, because neighbours at the minimum pitch
 # coupled by up to 75 fF along the first drawn row. The word line has a track of its own under
 # the cells, so its stubs stay short. HD runs on Metal5 between SL and MK, which joins the MIM
-# plates without stubs and cut its load from 48.2 to under 30 fF.
+# plates without stubs and took its load from 48.2 to 39.6 fF at the earlier control sizes.
 ROW_TRACKS = [("VDDA", 1), ("VSS", 1), ("VSSH", 1), ("SL", 3), None, ("HD", 5), ("MK", 3), None,
               None, None]
 TOP_TRACKS = dict(slot for slot in ROW_TRACKS if slot)

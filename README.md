@@ -42,7 +42,7 @@ as transistors with the rest of the macro.
 | `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved, output latch and Q buffer |
 | `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, phases, read-pending register, DW latches |
 | `array`, `pawretain_sram` | generated `ip/array.sp`, `ip/pawretain_sram.sp` | 16 rows; the whole macro |
-| drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 132.0 x 24.7 um |
+| drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 145.65 x 24.24 um |
 
 The macro's ports are CLK, RST_N, CE, WE, A0 to A3, D0 to D15, Q0 to Q15, VDD (periphery),
 VDDA (cells), VSS and VSSH. VDD and VDDA are joined outside the macro and kept apart so that
@@ -50,51 +50,49 @@ benches can measure each.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone, whose `make check` ran
-`signoff run` on `signoff/pawretain.toml` and `signoff/row.toml` with `-j 8`, before the macro
-benches were moved onto the drawn row. The macro rows of that run come from the schematic row.
-Every bench that holds the row now simulates its extraction, and the row's control has been
-resized for it; that version has had single-bench runs only (`doc/failure-extracted-row-timing.rst`,
-`doc/crossings.rst`), not a full `.ci/run`, so the table is not yet its result.
-The row configuration's figures come from the extracted row. The limits are the
-specification's, and "own row" marks a row that the project added to its configuration.
+Every figure below is from one run of `.ci/run` on a clean clone of commit 853c7f8 with an empty
+HOME, whose `make check` ran `signoff run` on `signoff/pawretain.toml` and `signoff/row.toml` with
+`-j 8`. Every bench that holds the row simulates the drawn row's extraction with the schematic
+periphery ("extracted row" below). `decode`, `sa_offset` and `hold_snm` hold no row and run on
+the schematic. The limits are the specification's, and "own row" marks a row that the project
+added to its configuration.
 
 | row | limit | result | corner | source | status |
 |---|---|---|---|---|---|
-| `rw_checker`: checkerboard and inverse, all rows, 100 MHz | at least 512 bits | 512 at each corner | tt ss ff sf fs | schematic | met |
-| `rw_unique`: a unique word an address and its inverse | at least 512 bits | 512 | tt | schematic | met |
-| `rw_cases` (own row): repeats, write then read, read-idle-read, write ordering, rows one address bit apart | at least 240 bits | 240 | tt | schematic | met |
+| `rw_checker`: checkerboard and inverse, all rows, 100 MHz | at least 512 bits | 512 at each corner | tt ss ff sf fs | extracted row | met |
+| `rw_unique`: a unique word an address and its inverse | at least 512 bits | 512 | tt | extracted row | met |
+| `rw_cases` (own row): repeats, write then read, read-idle-read, write ordering, rows one address bit apart | at least 240 bits | 240 | tt | extracted row | met |
 | `decode_wrong_wl` (own row): word lines opened wrongly or not at all | 0 | 0 at each corner | tt ss ff sf fs | schematic | met |
 | `decode_overlap` (own row): longest time two word lines are above 0.2 V | 0 ns | 0 at each corner | tt ss ff sf fs | schematic | met |
-| `decode_sel_fall` (own row): CLK rise to the old row's SEL low | at most 2 ns | 0.75 to 1.68 ns | worst ss | schematic | met |
-| `leak_ratio`: idle row, source lines tied to VSS over RRDSV | at least 8 | 8.12 | tt | schematic | met |
-| `leak_ratio_stretch` | at least 20 (stretch) | 8.12 | tt | schematic | missed |
-| `leak_per_bit`: idle current from VDD a bit | at most 200 pA | 171.3 pA | ff | schematic | met |
-| `idle_swon_ratio` (own row): the same ratio while another row is accessed | at least 8 | 1.58 | tt | schematic | missed, open |
-| `read_split`: word line to 100 mV split, signed by the stored bit | at most 3 ns | 0.036 to 0.144 ns | worst ss | schematic | met |
-| `sl_rise`: source-line rise above VSS while WL is high | at most 30 mV | 26.5 mV | ss | schematic | met |
-| `read_penalty`: split time against a grounded source line | at most 10 % (stretch) | 2.6 to 3.4 % | worst ff | schematic | met |
-| `read_q_correct` (own row): Q bits of the read row | 16 | 16 at each corner | tt ss ff sf fs | schematic | met |
-| `disturb_flipped` (own row): cells of the selected row flipped, 20 mismatch samples | 0 | 0 | ss sf fs | schematic | met |
-| `disturb_min_diff` (own row): least stored-node difference, 20 samples | at least 540 mV | 578.8 mV | worst ss | schematic | met |
-| `disturb_sl_peak` (own row): SL above VSSH at select | at most 50 mV | 0.85 to 1.73 mV | worst sf | schematic | met |
-| `disturb_sl_under` (own row): SL below VSS at deselection | at most 50 mV | 2.45 to 4.23 mV | worst ff | schematic | met |
-| `disturb_sl_return` (own row): deselection to SL within 10 mV of VSSH | at most 10 ns | 4.2 to 15.9 ns | worst ss | schematic | missed at ss and sf, open |
-| `disturb_hd_return` (own row): deselection to HD high | at most 10 ns | 3.3 to 8.8 ns | worst ss | schematic | met |
-| `disturb_written` (own row): cells of the other row that took the inverse word | 16 | 16 at each corner | tt ss ff sf fs | schematic | met |
+| `decode_sel_fall` (own row): CLK rise to the old row's SEL low | at most 2 ns | 0.83 to 1.85 ns | worst ss | schematic | met |
+| `leak_ratio`: idle row, source lines tied to VSS over RRDSV | at least 8 | 8.08 | tt | extracted row | met |
+| `leak_ratio_stretch` | at least 20 (stretch) | 8.08 | tt | extracted row | missed |
+| `leak_per_bit`: idle current from VDD a bit | at most 200 pA | 173.5 pA | ff | extracted row | met |
+| `idle_swon_ratio` (own row): the same ratio while another row is accessed | at least 8 | 1.12 | tt | extracted row | missed, open |
+| `read_split`: word line to 100 mV split, signed by the stored bit | at most 3 ns | 0.21 to 0.64 ns | worst ss | extracted row | met |
+| `sl_rise`: source-line rise above VSS while WL is high | at most 30 mV | 22.6 mV | ss | extracted row | met |
+| `read_penalty`: split time against a grounded source line | at most 10 % (stretch) | 3.6 to 5.1 % | worst fs | extracted row | met |
+| `read_q_correct` (own row): Q bits of the read row | 16 | 16 at each corner | tt ss ff sf fs | extracted row | met |
+| `disturb_flipped` (own row): cells of the selected row flipped, 20 mismatch samples | 0 | 0 | ss sf fs | extracted row | met |
+| `disturb_min_diff` (own row): least stored-node difference, 20 samples | at least 540 mV | 579.2 mV | worst ss | extracted row | met |
+| `disturb_sl_peak` (own row): SL above VSSH at select | at most 50 mV | 1.87 to 10.86 mV | worst ff | extracted row | met |
+| `disturb_sl_under` (own row): SL below VSS at deselection | at most 50 mV | 3.81 to 8.77 mV | worst sf | extracted row | met |
+| `disturb_sl_return` (own row): deselection to SL within 10 mV of VSSH | at most 10 ns | 8.99 to 15.32 ns | worst ss | extracted row | missed at ss, open |
+| `disturb_hd_return` (own row): deselection to HD high | at most 10 ns | 3.42 to 10.05 ns | worst ss | extracted row | missed at ss, open |
+| `disturb_written` (own row): cells of the other row that took the inverse word | 16 | 16 at each corner | tt ss ff sf fs | extracted row | met |
 | `sa_offset`: offset sigma, 40 mismatch samples | at most 12 mV | 6.73 to 9.48 mV | worst ff | schematic | met |
 | `hold_snm`: mean minus 3 sigma at 1.08 V, 40 samples | at least 60 mV | 198.6 to 264.4 mV | worst sf | schematic | met |
-| `power`: alternating reads and writes, 100 MHz | at most 320 uW | 521.3 uW | tt | schematic | missed, open |
-| `power_bits` (own row): reads of the power bench | at least 128 bits | 128 | tt | schematic | met |
-| `row_leak_ratio` (`signoff/row.toml`): the drawn row alone in idle | at least 8 | 9.06 | tt | extracted | met |
+| `power`: alternating reads and writes, 100 MHz | at most 320 uW | 650.7 uW | tt | extracted row | missed, open |
+| `power_bits` (own row): reads of the power bench | at least 128 bits | 128 | tt | extracted row | met |
+| `row_leak_ratio` (`signoff/row.toml`): the drawn row alone in idle | at least 8 | 8.33 | tt | extracted row | met |
 | row DRC, LVS (`signoff/row.toml`) | zero errors, a match | 0 DRC errors, LVS match | | drawn | met |
 | `model_leak`, `seq_bench`, `seq_reset`, `seq_slack_slow`, `seq_slack_fast`, `seq_route` | | not measured | | | not built yet, open |
 
-`read` also prints the MN1 and MN2 overlap on deselection, 0.76 to 1.99 ns with both gates above
-0.3 V (worst ss), and the VSSH charge of one access, up to HD's return, 125 to 171 fC. The power
+`read` also prints the MN1 and MN2 overlap on deselection, 0.78 to 2.27 ns with both gates above
+0.3 V (worst ss), and the VSSH charge of one access, up to HD's return, 134 to 169 fC. The power
 breakdown at tt is in `doc/power.rst`. The planted faults of `signoff/pawretain.toml` (pull-down
 sources on VSS, a NAND4 input on the wrong address line, a source-line capacitor tied to VSS) and
-of `signoff/row.toml` (one group's source-line strap across its driver) were each applied in a copy; the decoder, source-line and layout faults were caught, while the pull-down-source fault was not judged, because its `idle` run had not finished after 10 minutes (listed as open).
+of `signoff/row.toml` (one group's source-line strap across its driver) were each applied in a copy, and each was caught: the pull-down-source fault drops the leakage ratio to 0.97, and the source-line fault lifts SL 69 to 103 mV above VSSH.
 
 ### Idle leakage at ff, 1.32 V, 85 C
 
@@ -135,8 +133,8 @@ ones, runs the unit tests, measures the rules on the drawn row and then `make ch
 
 `layout/row.py` draws the row under the kit's logic rules from the sizes in `ip/`, with gdstk:
 16 cells mirrored in pairs at a 2.9 um pitch, each `sldrv` after its group of four, `slctl` at
-the row end. The row is 132.0 x 24.7 um and its extraction carries 410.9 fF of wiring, 27.4 fF of
-it on WL, 52.8 fF on MK and 48.2 fF on HD. `signoff/row.toml` holds its DRC, LVS, extraction and
+the row end. The row is 145.65 x 24.24 um and its extraction carries 437.0 fF of wiring, 28.9 fF of
+it on WL, 55.0 fF on MK and 43.1 fF on HD (the clean-clone run above). `signoff/row.toml` holds its DRC, LVS, extraction and
 `row_idle`. LVS compares the layout with `build/lvs/row.sp`, the row's netlist less its estimated
 wire loads, which `scripts/gen_lvs_netlist.py` writes. `layout/rules.py` measures LU.b and the
 wide-line spacing, because the specification asks for a measurement of the project's own.
@@ -151,21 +149,22 @@ open items in `signoff/pending`, which CI prints.
 ## Run times
 
 Times of the run above, with `-j 8` on 8 cores, one ngspice thread a run, taken from the run
-folders' file times. The spec checks of `signoff/pawretain.toml` took 48 min, and the whole
-`.ci/run` 63 min, about 370 core-minutes. That is over the aim of 60 minutes on 8 cores
-and 200 core-minutes, so a 2-core machine would pass CI's 120-minute stop; it is listed as open.
+folders' file times. The spec checks of `signoff/pawretain.toml` took 67 min, its faults 17 min,
+and the whole `.ci/run` 85 min, about 516 core-minutes. That is over the aim of 60 minutes on 8
+cores and 200 core-minutes, so a 2-core machine would pass CI's 120-minute stop; it is listed as
+open. Runs sharing 8 busy cores take longer than alone (`rw_checker` at tt took 30.8 min alone).
 
 | bench | one run | runs | core-minutes | `minutes` |
 |---|---|---|---|---|
-| `rw_unique` (965 ns of the whole macro) | 37.7 min | 1 | 37.7 | 60 |
-| `rw_checker` (675 ns) | 24.3 to 27.7 min | 5 | 128.8 | 60 |
-| `decode` (725 ns of the sequencer and 16 decoders) | 14.3 to 15.3 min | 5, and 1 for its fault | 74.1, and about 15 | 30 |
-| `power` (285 ns) | 11.8 min | 1 | 11.8 | 30 |
-| `read` | 3.0 to 4.9 min | 5 | 19.4 | 30 |
-| `disturb` | 0.62 to 0.89 min | 5, and 60 mismatch samples | 48.5 | 5 |
-| `idle` | 0.6 to 0.7 min | 2 | 1.3 | 10 |
-| `sa_offset` | 5 s median, 8 s at most | 200 | 19.7 | 10 |
-| `hold_snm` | 0.3 s median | 200 | 1.0 | 5 |
+| `rw_unique` (965 ns of the whole macro) | 55.4 min | 1 | 55.4 | 90 |
+| `rw_checker` (675 ns) | 37.3 to 40.3 min | 5 | 196.1 | 90 |
+| `decode` (725 ns of the sequencer and 16 decoders) | 16.2 to 17.9 min | 5, and 1 for its fault | 85.0, and 16.9 | 30 |
+| `power` (285 ns) | 14.9 min | 1 | 14.9 | 30 |
+| `read` | 11.0 to 14.9 min | 5 | 65.8 | 30 |
+| `disturb` | 0.72 to 0.92 min | 5, 60 mismatch samples, and 5 for its fault | 56.4 | 5 |
+| `idle` | 0.8 to 0.9 min | 2, and 1 for its fault | 2.7 | 10 |
+| `sa_offset` | 4 to 8 s | 200 | 20.6 | 10 |
+| `hold_snm` | under 1 s | 200 | 1.1 | 5 |
 | `signoff/row.toml` (DRC, LVS, extraction, `row_idle`) | about 1 min | 1 | about 2 | 10 |
 
 The whole-macro benches and `decode` use KLU, reltol 1e-3 and a 2 ns (`decode` 1 ns) maximum step, and save only
@@ -176,9 +175,10 @@ setting that was tried, and the runs that stopped with 'timestep too small'.
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is
 not built yet: the Python model, the sequencer's bench, reset test and flow, the second circuit
-fault and the logic fault, and the datasheet. It also holds the open design items. The macro
-benches do not simulate the extracted row yet, because its word line, MK and HD carry more than
-the schematic's estimates and the drivers are not resized for them. The self-timed word line of
+fault and the logic fault, and the datasheet. It also holds the open design items. Every bench
+that holds the row simulates its extraction, and `slctl` is resized for the extracted loads, but
+at ss the select timing and the source line's and HD's return after deselection still miss
+(`doc/failure-extracted-row-timing.rst`). The self-timed word line of
 `doc/power.rst` (attempts 2 and 3, 448.0 uW) is set aside, because whole-macro runs with it
 stopped at ss with 'timestep too small', and with it the fix for precharge meeting an open word
 line. The crossing runs (`doc/crossings.rst`) miss the source line's return after deselection at
