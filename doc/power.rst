@@ -162,3 +162,14 @@ Against the first circuit the columns are 185 uW lower and the sense amplifiers 
 while the sequencer rose by 13 uW and ``row`` by 23 uW. The sequencer drives the address
 lines, which now also carry the decoder's SEL pull-downs, and ``row`` now holds the source-line
 drivers' MIM capacitors and the new devices of ``slctl``; neither rise was split further.
+
+On the drawn row
+----------------
+
+With every bench on the drawn row's extraction and ``slctl`` resized for its loads, the clean-clone
+CI run of commit 853c7f8 (extracted row, schematic periphery, tt) gave 650.65 uW with 128 of 128
+read bits: columns 200.2, sequencer 180.7, sense amplifiers 100.8, ``slsw`` 88.2, ``row`` 65.8,
+and ``rowdrv``, cells and VSSH 15.0 uW. The columns rose by 54 uW and the select rails and
+``row`` by 71 uW against the schematic row. The extracted bitlines, source lines, MK and HD
+carry more than their schematic estimates, and the wider ``slctl`` devices switch more charge.
+The split of the column rise between bitline and precharge load was not measured.
