@@ -92,9 +92,12 @@ covers it.
      - Row 10 written, then row 2 (A3 alone changes): at ss the old row's SEL fell 5.5 ns after the
        address through one 0.3 um hv pMOS of its NAND4, so both word lines opened for the write.
      - high
-     - ``rowdrv``'s decoder pulls SELB up fast enough for SEL to fall within 2 ns of the CLK rise
-       at every corner (note "Double selection").
-     - ``decode`` at every corner (``decode_wrong_wl``, ``decode_overlap``, ``decode_sel_fall``);
+     - ``rowdrv``'s decoder pulls SELB up fast enough, and its complement-line pull-downs take
+       SEL down into the drawn row's 35.7 fF of SEL wiring, so SEL falls within 2 ns of the CLK
+       rise at every corner (notes "Double selection" and "Deselection with the drawn row's
+       select wiring").
+     - ``decode`` at every corner with the drawn row's net wiring (``decode_wrong_wl``,
+       ``decode_overlap``, ``decode_sel_fall``);
        ``rw_unique`` rows that differ in one address bit; the decoder fault
    * - RV-2
      - HD fell, SL floated and MK's rise coupled through MN1's gate overlap, lifting SL from 0.50 to

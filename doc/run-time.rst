@@ -114,3 +114,46 @@ at ss also stopped at 78.5 ns without the replica, with the sequencer's wire loa
 pass-gate loads and trapezoidal integration. The macro benches therefore keep KLU, reltol 1e-3 and gear, on the
 sequencer's netlist without wire loads, which is the set that ran at every corner before; the
 cause is still open.
+
+CI time
+-------
+
+CI should finish within 60 minutes on 8 cores and within 200 core-minutes, so that a 2-core
+machine stays inside CI's 120-minute stop. The benches that the project's rows hold at their
+corners set a floor above that. Five ``rw_checker`` corners take about 155 core-minutes even
+when each runs alone (30.8 min at tt), and 37 to 40 minutes each when they share 8 cores with
+the other benches. ``rw_unique`` (55 min), ``power`` (15 min) and ``decode`` at every corner
+(85 min) bring the whole-macro and decoder runs alone to about 300 core-minutes. The aim can't
+be met with the present device count and run settings, and three attempts were made to come
+closer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+     - kept
+   * - 1
+     - KLU, reltol 1e-3 and a 2 ns maximum step in the whole-macro benches (above)
+     - ``rw_unique`` at tt from about 65 to 30 minutes
+     - yes
+   * - 2
+     - reltol 3e-3 in ``rw_checker`` and ``decode``, 26 % fewer iterations on the 100 ns cut
+     - ``rw_checker`` stopped at ss (422.5 ns) and sf (222.5 ns), ``decode`` at ss (498.8 ns),
+       each with 'timestep too small' at the sequencer's inverted clock (``xseq.n55``)
+     - no
+   * - 3
+     - ``read``'s 15 idle rows as their charge on the bitlines and select rails; a free step
+       between edges in ``sa_offset`` (5 ps to 50 ps) and ``disturb`` (50 ps to 200 ps)
+     - ``read`` from 13 min to about 2, but with its split 35 to 45 % early
+       (``doc/failure-lumped-idle-rows.rst``); ``sa_offset`` from 6.9 to 3.3 s a sample with
+       the same offset within one bisection step (0.2 mV) in six samples; ``disturb`` at ss from
+       59 to 46 s with its figures within 0.03 ns and 0.2 mV
+     - the step limits only
+
+The remaining lever is the number of devices. The sequencer's 16 data registers, 16 write
+latches and their buffers hold about 900 of its 1,420 transistors, a third of what
+``decode`` evaluates at every iteration, and the 1,536 cell transistors of a whole-macro run
+are the array itself. A smaller data path in the sequencer is a design change that has not been
+made.

@@ -18,10 +18,10 @@ XSN SEL SELB VSS VSS sg13_hv_nmos w=0.6u l=0.45u $ holds SEL low once SELB is hi
 * drop SEL from the complement lines
 * The NAND4's thick-oxide pull-ups are too slow at ss to deselect a row within 2 ns, so the
 * complement line of the bit that changed pulls SEL down at once. XSP fights it until SELB rises.
-XSA0 SEL AC0 VSS VSS sg13_hv_nmos w=2u l=0.45u $ overpowers XSP, SEL 1.1 ns after the address at ss, 47 uA (gmid_hv_nmos.csv, ss, L=0.45, VGS=1.075); no bias in idle, with AC0 and SEL low
-XSA1 SEL AC1 VSS VSS sg13_hv_nmos w=2u l=0.45u $ same as XSA0
-XSA2 SEL AC2 VSS VSS sg13_hv_nmos w=2u l=0.45u $ same as XSA0
-XSA3 SEL AC3 VSS VSS sg13_hv_nmos w=2u l=0.45u $ same as XSA0
+XSA0 SEL AC0 VSS VSS sg13_hv_nmos w=3u l=0.45u $ overpowers XSP into 35.7 fF of extracted SEL wiring, SEL at half VDD 1.84 ns after the CLK rise at ss (decode), 70 uA (gmid_hv_nmos.csv, ss, L=0.45, VGS=1.075); no bias in idle, with AC0 and SEL low
+XSA1 SEL AC1 VSS VSS sg13_hv_nmos w=3u l=0.45u $ same as XSA0
+XSA2 SEL AC2 VSS VSS sg13_hv_nmos w=3u l=0.45u $ same as XSA0
+XSA3 SEL AC3 VSS VSS sg13_hv_nmos w=3u l=0.45u $ same as XSA0
 
 * gate the word line with WLEN, SEL and MKOK
 XGP0 WLB WLEN VDD VDD sg13_hv_pmos w=2u l=0.45u $ holds WLB high in idle; alone it took 1.6 ns at ss to end a word line, 5.6 uA/um (gmid_hv_pmos.csv, ss, L=0.45, VGS=-1.075)

@@ -15,7 +15,9 @@ HOLD_NS = 0.3
 CLOSED_V = 0.2
 STEP_PS = 50
 MAX_STEP_NS = 1
-WORD_LINE_WIRE_FF = 7.2
+# wiring of the drawn row's nets to every other net, summed from its extraction (signoff run
+# signoff/row.toml on 853c7f8); the row's devices are in row_load itself
+WIRE_FF = {"WL": 28.9, "SEL": 35.7, "MKOK": 20.4, "MK": 55.0, "HD": 43.1}
 
 
 def bus(name, width):
@@ -141,7 +143,7 @@ def row_load():
         lines.append(f"XPGL{group} BLP WL QL{group} VSS sg13_lv_nmos w={4 * 0.15:g}u l=0.13u")
         lines.append(f"XPD{group} QL{group} VDDA SL{group} VSS sg13_lv_nmos w={4 * 0.30:g}u l=0.13u")
         lines.append(f"XPGH{group} BLP WL VDDA VSS sg13_lv_nmos w={4 * 0.15:g}u l=0.13u")
-    lines.append(f"XCWL WL VSS cparasitic c={WORD_LINE_WIRE_FF:g}f")
+    lines += [f"XC{net} {net} VSS cparasitic c={value:g}f" for net, value in WIRE_FF.items()]
     lines.append(".ends row_load")
     return "\n".join(lines)
 

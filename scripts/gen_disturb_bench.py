@@ -11,7 +11,7 @@ IDLE_ROWS = 14
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 STEP_PS = 10
-MAX_STEP_PS = 50
+MAX_STEP_PS = 200
 
 # the rows differ in A3 alone, so one input of the read row's decoder deselects it
 # (the read bench changes every address bit at once)
@@ -30,8 +30,11 @@ STOP_NS = 40.0
 RETURN_NS = 10.0
 BAND_V = 0.01
 
-# 0.35 fF of wire and 0.2 fF of pass-gate drain a cell on each bitline
-IDLE_CELL_BITLINE_FF = 0.55
+# charge an idle drawn row takes on each line, as a capacitance: bitline wiring summed from the
+# extraction and averaged over the columns (BL 1.4 to 2.8 fF, BLB 3.1 to 3.2 fF) plus the pass
+# gate's drain, and the select rails as measured on an idle drawn row at tt (VDDS 1.0 to 1.2 V,
+# VSSS 0.2 to 0 V)
+IDLE_ROW_FF = {"BL": 2.3, "BLB": 3.3, "VDDS": 12.0, "VSSS": 37.8}
 # NAND4 gates of a decoder on each address line, and its word gate on WLEN
 DECODER_INPUT_FF = 4.0
 DECODER_WLEN_FF = 5.0
@@ -99,10 +102,12 @@ def circuit(read_row, written_row):
         text.append(f"XSA{column} BL{column} BLB{column} SAE Q{column} DONE{column} VDD 0 sa")
         text.append(f"XQL{column} QL{column} Q{column} VB 0 sg13g2_inv_1")
     text += ["", "* the other rows on the bitlines and the other decoders on the shared lines"]
-    idle_ff = IDLE_ROWS * IDLE_CELL_BITLINE_FF
+    load = {line: IDLE_ROWS * value for line, value in IDLE_ROW_FF.items()}
     for column in range(COLUMNS):
-        text.append(f"XCI{column} BL{column} 0 cparasitic c={idle_ff:g}f")
-        text.append(f"XCIB{column} BLB{column} 0 cparasitic c={idle_ff:g}f")
+        text.append(f"XCI{column} BL{column} 0 cparasitic c={load['BL']:g}f")
+        text.append(f"XCIB{column} BLB{column} 0 cparasitic c={load['BLB']:g}f")
+    text.append(f"XCVDDS VDDS 0 cparasitic c={load['VDDS']:g}f")
+    text.append(f"XCVSSS VSSS 0 cparasitic c={load['VSSS']:g}f")
     for line in gen_netlists.bus("AT", ADDRESS_BITS) + gen_netlists.bus("AC", ADDRESS_BITS):
         text.append(f"XC{line} {line} 0 cparasitic c={IDLE_ROWS * DECODER_INPUT_FF:g}f")
     text.append(f"XCWLEN WLEN 0 cparasitic c={IDLE_ROWS * DECODER_WLEN_FF:g}f")
