@@ -140,8 +140,9 @@ covers it.
    * - RV-8
      - A whole-macro deck stopped with 'timestep too small' shortly after a CLK fall.
      - medium
-     - Not found yet. Wire loads, gear and trapezoidal settings moved the stop but did not remove
-       it (note "Run time of the whole-macro benches").
+     - ngspice retries a failed time point from the failed attempt's last iterate, and once that is
+       NaN every retry fails (note "Timestep too small after a failed Newton attempt"). The
+       benches keep reltol 1e-3.
      - ``rw_checker`` and ``decode`` at every corner; listed as open
    * - RC-1
      - The sense amplifier's offset grows as its pair shrinks while its energy follows the pair.

@@ -112,5 +112,6 @@ The same cut also reached 100 ns when it was rerun by hand from the deck that si
 and stopped, so the stop is sensitive to details that should not change the solution. ``decode``
 at ss also stopped at 78.5 ns without the replica, with the sequencer's wire loads, the lumped
 pass-gate loads and trapezoidal integration. The macro benches therefore keep KLU, reltol 1e-3 and gear, on the
-sequencer's netlist without wire loads, which is the set that ran at every corner before; the
-cause is still open.
+sequencer's netlist without wire loads, which is the set that ran at every corner before. The
+cause lies in the simulator's retry after a failed Newton attempt (note "Timestep too small after
+a failed Newton attempt").
