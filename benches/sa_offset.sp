@@ -34,7 +34,7 @@ set failed = 0
 set diff = -0.1
 alter vlevel dc = $common + $diff / 2
 alter vlevelb dc = $common - $diff / 2
-tran 5p 3.5n 0 50p
+tran 5p 3.5n
 let qend = v(q)[length(v(q)) - 1]
 if qend > $half
   echo error: Q reads 1 with BLB 100 mV above BL
@@ -43,7 +43,7 @@ end
 set diff = 0.1
 alter vlevel dc = $common + $diff / 2
 alter vlevelb dc = $common - $diff / 2
-tran 5p 3.5n 0 50p
+tran 5p 3.5n
 let qend = v(q)[length(v(q)) - 1]
 if qend < $half
   echo error: Q reads 0 with BL 100 mV above BLB
@@ -60,7 +60,7 @@ if $failed = 0
     set diff = "$&middle"
     alter vlevel dc = $common + $diff / 2
     alter vlevelb dc = $common - $diff / 2
-    tran 5p 3.5n 0 50p
+    tran 5p 3.5n
     let qend = v(q)[length(v(q)) - 1]
     if qend > $half
       set high = $diff

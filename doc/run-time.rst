@@ -149,9 +149,11 @@ closer:
        between edges in ``sa_offset`` (5 ps to 50 ps) and ``disturb`` (50 ps to 200 ps)
      - ``read`` from 13 min to about 2, but with its split 35 to 45 % early
        (``doc/failure-lumped-idle-rows.rst``); ``sa_offset`` from 6.9 to 3.3 s a sample with
-       the same offset within one bisection step (0.2 mV) in six samples; ``disturb`` at ss from
-       59 to 46 s with its figures within 0.03 ns and 0.2 mV
-     - the step limits only
+       the same offset within one bisection step (0.2 mV) in six samples, but in the clean-clone
+       run of e8ed968 sample 6 at ff stopped with 'timestep too small' (node ``bl``, one eighth of
+       the minimum step, as in the note "Timestep too small after a failed Newton attempt");
+       ``disturb`` at ss from 59 to 46 s with its figures within 0.03 ns and 0.2 mV
+     - the step limit in ``disturb`` only
 
 The remaining lever is the number of devices. The sequencer's 16 data registers, 16 write
 latches and their buffers hold about 900 of its 1,420 transistors, a third of what

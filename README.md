@@ -50,11 +50,19 @@ benches can measure each.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 853c7f8 with an empty
-HOME, whose `make check` ran `signoff run` on `signoff/pawretain.toml` and `signoff/row.toml` with
-`-j 8`. Every bench that holds the row simulates the drawn row's extraction with the schematic
-periphery ("extracted row" below). `decode`, `sa_offset` and `hold_snm` hold no row and run on
-the schematic. The limits are the specification's, and "own row" marks a row that the project
+Every figure below is from one run of `.ci/run` on a clean clone of commit e8ed968 with an empty
+HOME, whose `make check` ran `signoff run` on `signoff/pawretain.toml` with `-j 8`, unless the row
+says otherwise. That run ended SIGNOFF FAIL for two reasons, and it stopped before
+`signoff/row.toml`. One `sa_offset` sample at ff stopped with 'timestep too small' after the
+deck's maximum step had been raised, so the step is back at the value of the clean-clone run of
+853c7f8, whose `sa_offset` figures are given and whose deck is the same. The decoder fault was
+no longer caught, because the wider complement-line pull-downs hold SEL low for the row it
+wrongly decoded, so the fault now puts the NAND4 input on the complement line and its own row
+never opens. These two changes have been checked by single-bench runs only (see "Open items").
+Every bench that holds the row simulates the drawn row's extraction with the schematic periphery
+("extracted row" below). `decode` holds no row and loads each decoder with a schematic row
+control and the drawn row's extracted wiring on WL, SEL, MKOK, MK and HD ("schematic, drawn
+wiring"). `sa_offset` and `hold_snm` run on the schematic. The limits are the specification's, and "own row" marks a row that the project
 added to its configuration.
 
 | row | limit | result | corner | source | status |
@@ -62,9 +70,9 @@ added to its configuration.
 | `rw_checker`: checkerboard and inverse, all rows, 100 MHz | at least 512 bits | 512 at each corner | tt ss ff sf fs | extracted row | met |
 | `rw_unique`: a unique word an address and its inverse | at least 512 bits | 512 | tt | extracted row | met |
 | `rw_cases` (own row): repeats, write then read, read-idle-read, write ordering, rows one address bit apart | at least 240 bits | 240 | tt | extracted row | met |
-| `decode_wrong_wl` (own row): word lines opened wrongly or not at all | 0 | 0 at each corner | tt ss ff sf fs | schematic | met |
-| `decode_overlap` (own row): longest time two word lines are above 0.2 V | 0 ns | 0 at each corner | tt ss ff sf fs | schematic | met |
-| `decode_sel_fall` (own row): CLK rise to the old row's SEL low | at most 2 ns | 0.83 to 1.85 ns | worst ss | schematic | met |
+| `decode_wrong_wl` (own row): word lines opened wrongly or not at all | 0 | 0 at each corner | tt ss ff sf fs | schematic, drawn wiring | met |
+| `decode_overlap` (own row): longest time two word lines are above 0.2 V | 0 ns | 0 at each corner | tt ss ff sf fs | schematic, drawn wiring | met |
+| `decode_sel_fall` (own row): CLK rise to the old row's SEL low | at most 2 ns | 0.80 to 1.84 ns | worst ss | schematic, drawn wiring | met |
 | `leak_ratio`: idle row, source lines tied to VSS over RRDSV | at least 8 | 8.08 | tt | extracted row | met |
 | `leak_ratio_stretch` | at least 20 (stretch) | 8.08 | tt | extracted row | missed |
 | `leak_per_bit`: idle current from VDD a bit | at most 200 pA | 173.5 pA | ff | extracted row | met |
@@ -75,24 +83,28 @@ added to its configuration.
 | `read_q_correct` (own row): Q bits of the read row | 16 | 16 at each corner | tt ss ff sf fs | extracted row | met |
 | `disturb_flipped` (own row): cells of the selected row flipped, 20 mismatch samples | 0 | 0 | ss sf fs | extracted row | met |
 | `disturb_min_diff` (own row): least stored-node difference, 20 samples | at least 540 mV | 579.2 mV | worst ss | extracted row | met |
-| `disturb_sl_peak` (own row): SL above VSSH at select | at most 50 mV | 1.87 to 10.86 mV | worst ff | extracted row | met |
-| `disturb_sl_under` (own row): SL below VSS at deselection | at most 50 mV | 3.81 to 8.77 mV | worst sf | extracted row | met |
-| `disturb_sl_return` (own row): deselection to SL within 10 mV of VSSH | at most 10 ns | 8.99 to 15.32 ns | worst ss | extracted row | missed at ss, open |
-| `disturb_hd_return` (own row): deselection to HD high | at most 10 ns | 3.42 to 10.05 ns | worst ss | extracted row | missed at ss, open |
+| `disturb_sl_peak` (own row): SL above VSSH at select | at most 50 mV | 1.72 to 6.61 mV | worst tt | extracted row | met |
+| `disturb_sl_under` (own row): SL below VSS at deselection | at most 50 mV | 3.60 to 7.65 mV | worst sf | extracted row | met |
+| `disturb_sl_return` (own row): deselection to SL within 10 mV of VSSH | at most 10 ns | 4.70 to 15.00 ns | worst ss | extracted row | missed at ss, open |
+| `disturb_hd_return` (own row): deselection to HD high | at most 10 ns | 3.32 to 9.88 ns | worst ss | extracted row | met |
 | `disturb_written` (own row): cells of the other row that took the inverse word | 16 | 16 at each corner | tt ss ff sf fs | extracted row | met |
-| `sa_offset`: offset sigma, 40 mismatch samples | at most 12 mV | 6.73 to 9.48 mV | worst ff | schematic | met |
+| `sa_offset`: offset sigma, 40 mismatch samples | at most 12 mV | 6.73 to 9.48 mV (run of 853c7f8) | worst ff | schematic | met |
 | `hold_snm`: mean minus 3 sigma at 1.08 V, 40 samples | at least 60 mV | 198.6 to 264.4 mV | worst sf | schematic | met |
-| `power`: alternating reads and writes, 100 MHz | at most 320 uW | 650.7 uW | tt | extracted row | missed, open |
+| `power`: alternating reads and writes, 100 MHz | at most 320 uW | 652.6 uW | tt | extracted row | missed, open |
 | `power_bits` (own row): reads of the power bench | at least 128 bits | 128 | tt | extracted row | met |
-| `row_leak_ratio` (`signoff/row.toml`): the drawn row alone in idle | at least 8 | 8.33 | tt | extracted row | met |
-| row DRC, LVS (`signoff/row.toml`) | zero errors, a match | 0 DRC errors, LVS match | | drawn | met |
+| `row_leak_ratio` (`signoff/row.toml`): the drawn row alone in idle | at least 8 | 8.33 (run of 853c7f8) | tt | extracted row | met |
+| row DRC, LVS (`signoff/row.toml`) | zero errors, a match | 0 DRC errors, LVS match (run of 853c7f8) | | drawn | met |
 | `model_leak`, `seq_bench`, `seq_reset`, `seq_slack_slow`, `seq_slack_fast`, `seq_route` | | not measured | | | not built yet, open |
 
-`read` also prints the MN1 and MN2 overlap on deselection, 0.78 to 2.27 ns with both gates above
-0.3 V (worst ss), and the VSSH charge of one access, up to HD's return, 134 to 169 fC. The power
+`read` also prints the MN1 and MN2 overlap on deselection, 0.82 to 2.03 ns with both gates above
+0.3 V (worst ss), and the VSSH charge of one access, up to HD's return, 134 to 170 fC. The power
 breakdown at tt is in `doc/power.rst`. The planted faults of `signoff/pawretain.toml` (pull-down
 sources on VSS, a NAND4 input on the wrong address line, a source-line capacitor tied to VSS) and
-of `signoff/row.toml` (one group's source-line strap across its driver) were each applied in a copy, and each was caught: the pull-down-source fault drops the leakage ratio to 0.97, and the source-line fault lifts SL 69 to 103 mV above VSSH.
+of `signoff/row.toml` (one group's source-line strap across its driver) were each applied in a
+copy. In the run of e8ed968 the pull-down-source fault dropped the leakage ratio to 0.97 and the
+source-line fault lifted SL 66 to 102 mV above VSSH, and both were caught. The decoder fault of
+that run was not caught and has been replaced as described above. The row's fault was caught in
+the run of 853c7f8.
 
 ### Idle leakage at ff, 1.32 V, 85 C
 
@@ -148,24 +160,111 @@ open items in `signoff/pending`, which CI prints.
 
 ## Run times
 
-Times of the run above, with `-j 8` on 8 cores, one ngspice thread a run, taken from the run
-folders' file times. The spec checks of `signoff/pawretain.toml` took 67 min, its faults 17 min,
-and the whole `.ci/run` 85 min, about 516 core-minutes. That is over the aim of 60 minutes on 8
-cores and 200 core-minutes, so a 2-core machine would pass CI's 120-minute stop; it is listed as
-open. Runs sharing 8 busy cores take longer than alone (`rw_checker` at tt took 30.8 min alone).
+Times of the run of e8ed968 above, with `-j 8` on 8 cores, one ngspice thread a run, taken from
+the run folders' file times. The whole `.ci/run` took 88 min and about 540 core-minutes. The
+crossing runs shared the machine with its last 22 minutes, which held only `decode`'s last
+corners and the faults. That is over the aim of 60 minutes on 8 cores and 200 core-minutes, so a
+2-core machine would overrun CI's 120-minute stop. It is listed as open, with the attempts in the
+note "Run time of the whole-macro benches". Runs sharing 8 busy cores take longer than alone
+(`rw_checker` at tt took 30.8 min alone).
 
 | bench | one run | runs | core-minutes | `minutes` |
 |---|---|---|---|---|
-| `rw_unique` (965 ns of the whole macro) | 55.4 min | 1 | 55.4 | 90 |
-| `rw_checker` (675 ns) | 37.3 to 40.3 min | 5 | 196.1 | 90 |
-| `decode` (725 ns of the sequencer and 16 decoders) | 16.2 to 17.9 min | 5, and 1 for its fault | 85.0, and 16.9 | 30 |
-| `power` (285 ns) | 14.9 min | 1 | 14.9 | 30 |
-| `read` | 11.0 to 14.9 min | 5 | 65.8 | 30 |
-| `disturb` | 0.72 to 0.92 min | 5, 60 mismatch samples, and 5 for its fault | 56.4 | 5 |
-| `idle` | 0.8 to 0.9 min | 2, and 1 for its fault | 2.7 | 10 |
-| `sa_offset` | 4 to 8 s | 200 | 20.6 | 10 |
-| `hold_snm` | under 1 s | 200 | 1.1 | 5 |
-| `signoff/row.toml` (DRC, LVS, extraction, `row_idle`) | about 1 min | 1 | about 2 | 10 |
+| `rw_unique` (965 ns of the whole macro) | 62.1 min | 1 | 62.1 | 90 |
+| `rw_checker` (675 ns) | 42.7 to 46.4 min | 5 | 222.4 | 90 |
+| `decode` (725 ns of the sequencer and 16 decoders) | 17.1 to 19.2 min | 5, and 1 for its fault | 91.2, and 16.8 | 30 |
+| `power` (285 ns) | 16.7 min | 1 | 16.7 | 30 |
+| `read` | 12.2 to 15.4 min | 5 | 68.8 | 30 |
+| `disturb` | 0.61 to 0.82 min | 5, 60 mismatch samples, and 5 for its fault | 47.6 | 5 |
+| `idle` | 0.9 to 1.1 min | 2, and 1 for its fault | 3.1 | 10 |
+| `sa_offset` | 2 to 4 s | 200 | 9.3 | 10 |
+| `hold_snm` | under 1 s | 200 | 1.4 | 5 |
+| `signoff/row.toml` (DRC, LVS, extraction, `row_idle`), run of 853c7f8 | about 1 min | 1 | about 2 | 10 |
+
+`sa_offset`'s time is with the 50 ps maximum step that stopped one sample. With the 5 ps step
+that it is back on, it took 20.6 core-minutes in the run of 853c7f8.
+
+The whole-macro benches and `decode` use KLU, reltol 1e-3 and a 2 ns (`decode` 1 ns) maximum step, and save only
+the outputs that they strobe. The note "Run time of the whole-macro benches" in `doc/` gives each
+setting that was tried, and the runs that stopped with 'timestep too small'.
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet and every part of the specification that is
+not built yet: the Python model, the sequencer's bench, reset test and flow, the second circuit
+fault and the logic fault, and the datasheet. It also holds the open design items. Every bench
+that holds the row simulates its extraction, and `slctl` is resized for the extracted loads, but
+at ss the select timing and the source line's return after deselection still miss
+(`doc/failure-extracted-row-timing.rst`). The self-timed word line of
+`doc/power.rst` (attempts 2 and 3, 448.0 uW) is set aside, because whole-macro runs with it
+stopped at ss with 'timestep too small', and with it the fix for precharge meeting an open word
+line. Those stops, and the ones met with a looser reltol, come from ngspice retrying a failed
+time point from a NaN iterate (`doc/failure-timestep-nan-retry.rst`), not from the circuit.
+
+After the clean-clone run of e8ed968, the `sa_offset` deck went back to its earlier step and the
+decoder fault was replaced. The reverted deck gave 9.08 mV for the sample that had stopped, and
+the new fault was run with `decode` at tt alone. No whole `.ci/run` has been made since.
+
+The crossing runs (`doc/crossings.rst`) are listed with their misses in `signoff/pending`. The
+design failures met so far are described in `doc/`, and `doc/design_review.rst` keeps the findings
+of the design review with the test or run that covers each.
+
+## Commands
+
+```
+make sim      # the whole macro at typical: rw_unique through signoff
+make layout   # the drawn row into build/gds/row.gds, and its netlist for LVS
+make rules    # LU.b and the wide-metal spacing measured on the built row
+make check    # what CI runs: signoff run on each configuration in signoff/
+make crossings  # each block's shortest bench at the crossing corners, outside CI (doc/crossings.rst)
+```
+
+`make all` synthesises the sequencer with Yosys and writes its SPICE netlist, the array and top
+netlists and the generated benches. `make test` runs the unit tests of the project's own
+generators and measurements, and `make tables` reruns the device sweeps. CI (`.ci/run`) installs
+what it uses, builds everything from source, checks that the generated files equal the committed
+ones, runs the unit tests, measures the rules on the drawn row and then `make check`.
+
+`layout/row.py` draws the row under the kit's logic rules from the sizes in `ip/`, with gdstk:
+16 cells mirrored in pairs at a 2.9 um pitch, each `sldrv` after its group of four, `slctl` at
+the row end. The row is 145.65 x 24.24 um and its extraction carries 437.0 fF of wiring, 28.9 fF of
+it on WL, 55.0 fF on MK and 43.1 fF on HD (the clean-clone run above). `signoff/row.toml` holds its DRC, LVS, extraction and
+`row_idle`. LVS compares the layout with `build/lvs/row.sp`, the row's netlist less its estimated
+wire loads, which `scripts/gen_lvs_netlist.py` writes. `layout/rules.py` measures LU.b and the
+wide-line spacing, because the specification asks for a measurement of the project's own.
+
+![The drawn row](doc/row-layout.png)
+
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
+Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of
+open items in `signoff/pending`, which CI prints.
+
+## Run times
+
+Times of the run of e8ed968 above, with `-j 8` on 8 cores, one ngspice thread a run, taken from
+the run folders' file times. The whole `.ci/run` took 88 min and about 540 core-minutes. The
+crossing runs shared the machine with its last 22 minutes, which held only `decode`'s last
+corners and the faults. That is over the aim of 60 minutes on 8 cores and 200 core-minutes, so a
+2-core machine would overrun CI's 120-minute stop. It is listed as open, with the attempts in the
+note "Run time of the whole-macro benches". Runs sharing 8 busy cores take longer than alone
+(`rw_checker` at tt took 30.8 min alone).
+
+| bench | one run | runs | core-minutes | `minutes` |
+|---|---|---|---|---|
+| `rw_unique` (965 ns of the whole macro) | 62.1 min | 1 | 62.1 | 90 |
+| `rw_checker` (675 ns) | 42.7 to 46.4 min | 5 | 222.4 | 90 |
+| `decode` (725 ns of the sequencer and 16 decoders) | 17.1 to 19.2 min | 5, and 1 for its fault | 91.2, and 16.8 | 30 |
+| `power` (285 ns) | 16.7 min | 1 | 16.7 | 30 |
+| `read` | 12.2 to 15.4 min | 5 | 68.8 | 30 |
+| `disturb` | 0.61 to 0.82 min | 5, 60 mismatch samples, and 5 for its fault | 47.6 | 5 |
+| `idle` | 0.9 to 1.1 min | 2, and 1 for its fault | 3.1 | 10 |
+| `sa_offset` | 2 to 4 s | 200 | 9.3 | 10 |
+| `hold_snm` | under 1 s | 200 | 1.4 | 5 |
+| `signoff/row.toml` (DRC, LVS, extraction, `row_idle`), run of 853c7f8 | about 1 min | 1 | about 2 | 10 |
+
+`sa_offset`'s time is with the 50 ps maximum step that stopped one sample. With the 5 ps step
+that it is back on, it took 20.6 core-minutes in the run of 853c7f8.
 
 The whole-macro benches and `decode` use KLU, reltol 1e-3 and a 2 ns (`decode` 1 ns) maximum step, and save only
 the outputs that they strobe. The note "Run time of the whole-macro benches" in `doc/` gives each
