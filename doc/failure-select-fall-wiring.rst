@@ -23,3 +23,10 @@ XSA0 to XSA3 are 3 um wide. Each address line drives eight of them, one in each 
 which it is the complement line. The same bench then gave 1.84 ns at ss with no wrong or
 overlapping word line. The pull-downs see no bias in idle, because SEL and every complement
 line are low then, so they add no idle current.
+
+The wider pull-downs also hold SEL low in a decoder whose NAND4 conducts for a neighbouring
+address, because that address raises one of its complement lines. The planted decoder fault,
+which had moved one stack input to another true line, was therefore no longer caught in the
+clean-clone run of e8ed968. The fault now moves the input to the complement line of its own bit,
+so the row never opens in its own cycles, and ``decode`` at tt counted 54 wrong word lines with
+it (``signoff sim signoff/pawretain.toml decode --corner tt`` on a patched copy).
