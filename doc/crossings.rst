@@ -64,14 +64,17 @@ extracted capacitance of the drawn row does not follow the capacitor corner.
 Results
 -------
 
-The figures below come from one ``make crossings`` at commit f40210f, whose circuits, benches
-and signoff configuration equal those of main at 116be48. Every bench simulated the extracted
-drawn row with the other blocks as schematics. Each figure is nominal, without mismatch, so
-``hold_snm`` and ``sa_offset`` give the nominal cell and latch where their rows take mean minus
-3 sigma and sigma over 40 samples, and ``hold_snm`` runs at the crossing's own supply. The limits
-are those of the specification and of the project's own rows. Several rows are held in CI at one
-corner only (``leak_ratio`` and ``idle_swon_ratio`` at tt, ``leak_per_bit`` at ff, ``sl_rise``
-at ss), and they are compared with the same limit here.
+The figures below come from one run of the benches of ``make crossings`` at commit e8ed968,
+started by hand as ``signoff sim`` with four runs at a time in place of two, which changes
+nothing but the run time. The ``sa_offset`` deck of that commit had a 50 ps maximum step, which
+is back at 5 ps since. Every bench simulated the extracted drawn row with the other blocks as
+schematics, and ``decode`` loaded each decoder with the drawn row's extracted net wiring. Each
+figure is nominal, without mismatch, so ``hold_snm`` and ``sa_offset`` give the nominal cell and
+latch where their rows take mean minus 3 sigma and sigma over 40 samples, and ``hold_snm`` runs
+at the crossing's own supply. The limits are those of the specification and of the project's
+own rows. Several rows are held in CI at one corner only (``leak_ratio`` and
+``idle_swon_ratio`` at tt, ``leak_per_bit`` at ff, ``sl_rise`` at ss), and they are compared with
+the same limit here.
 
 .. list-table:: Crossing results, extracted row with schematic periphery
    :header-rows: 1
@@ -90,47 +93,47 @@ at ss), and they are compared with the same limit here.
      - 0
      - 0
      - 0
-     - no value
-     - met, ``ss_cap_bcs`` stopped
+     - 0
+     - met
    * - ``decode_overlap`` (``decode.overlap_ns``)
      - 0 ns
      - 0
      - 0
      - 0
      - 0
-     - no value
-     - met, ``ss_cap_bcs`` stopped
+     - 0
+     - met
    * - ``decode_sel_fall`` (``decode.sel_fall_ns``)
      - at most 2 ns
-     - 1.79
-     - 1.12
-     - 0.61
-     - 0.75
-     - no value
-     - met, ``ss_cap_bcs`` stopped
+     - 1.95
+     - 1.18
+     - 0.69
+     - 0.83
+     - 1.75
+     - met
    * - ``read_split`` (``read.split_ns``)
      - at most 3 ns
-     - 0.606
-     - 0.336
-     - 0.188
-     - 0.203
-     - 0.600
+     - 0.641
+     - 0.346
+     - 0.196
+     - 0.210
+     - 0.637
      - met
    * - ``sl_rise`` (``read.sl_rise_mv``)
      - at most 30 mV
-     - 28.5
-     - 31.5
-     - 28.3
-     - 35.5
-     - 22.7
-     - missed at ``ff_hot_low`` and ``ff_cap_wcs``
+     - 28.4
+     - 31.4
+     - 28.4
+     - 35.4
+     - 22.5
+     - missed at ``ff_hot_low``, ``ff_cap_wcs``
    * - ``read_penalty`` (``read.penalty_pct``)
      - at most 10 % (stretch)
-     - 5.71
-     - 5.06
-     - 2.96
-     - 3.59
-     - 4.80
+     - 5.92
+     - 4.92
+     - 3.02
+     - 3.55
+     - 4.84
      - met
    * - ``read_q_correct`` (``read.q_correct``)
      - 16 bits
@@ -142,28 +145,28 @@ at ss), and they are compared with the same limit here.
      - met
    * - ``leak_ratio`` (``idle.ratio``)
      - at least 8
-     - 2.35
-     - 7.55
-     - 7.36
-     - 7.26
-     - 12.64
-     - missed except at ``ss_cap_bcs``
+     - 1.95
+     - 7.39
+     - 6.46
+     - 7.02
+     - 11.61
+     - missed at ``ss_hot``, ``ff_hot_low``, ``ff_cold``, ``ff_cap_wcs``
    * - ``leak_per_bit`` (``idle.pa_per_bit``)
      - at most 200 pA
-     - 7.15
-     - 135.4
-     - 14.5
-     - 167.7
-     - 0.38
+     - 8.6
+     - 138.4
+     - 16.5
+     - 173.5
+     - 0.4
      - met
    * - ``idle_swon_ratio`` (``idle.swon_ratio``)
      - at least 8
-     - 0.65
-     - 0.64
-     - 1.37
-     - 0.63
-     - 8.80
-     - missed except at ``ss_cap_bcs`` (open at tt)
+     - 0.43
+     - 0.45
+     - 1.02
+     - 0.45
+     - 7.21
+     - missed at every crossing
    * - ``disturb_flipped`` (``disturb.flipped``)
      - 0 cells
      - 0
@@ -174,44 +177,44 @@ at ss), and they are compared with the same limit here.
      - met
    * - ``disturb_min_diff`` (``disturb.min_diff_mv``)
      - at least 540 mV
-     - 579.7
+     - 579.5
      - 579.6
-     - 819.5
      - 819.6
-     - 579.7
+     - 819.7
+     - 579.5
      - met
    * - ``disturb_sl_peak`` (``disturb.sl_peak_mv``)
      - at most 50 mV
-     - 2.26
-     - 1.94
-     - 14.06
-     - 13.95
-     - 2.60
+     - 2.34
+     - 7.43
+     - 6.27
+     - 5.81
+     - 2.85
      - met
    * - ``disturb_sl_under`` (``disturb.sl_under_mv``)
      - at most 50 mV
-     - 4.43
-     - 8.68
-     - 4.53
-     - 12.48
-     - 4.19
+     - 3.43
+     - 3.77
+     - 4.66
+     - 4.75
+     - 3.40
      - met
    * - ``disturb_sl_return`` (``disturb.sl_return_ns``)
      - at most 10 ns
-     - 20.2
-     - 10.6
-     - 9.72
-     - 9.61
-     - 1023.4
-     - missed at ``ss_hot``, ``ff_hot_low`` and ``ss_cap_bcs``
+     - 12.8
+     - 6.7
+     - 3.5
+     - 4.7
+     - 14.8
+     - missed at ``ss_hot``, ``ss_cap_bcs``
    * - ``disturb_hd_return`` (``disturb.hd_return_ns``)
      - at most 10 ns
-     - 14.6
-     - 8.52
-     - 4.93
-     - 5.53
-     - 15.9
-     - missed at ``ss_hot`` and ``ss_cap_bcs``
+     - 8.91
+     - 5.22
+     - 2.98
+     - 3.36
+     - 9.77
+     - met
    * - ``disturb_written`` (``disturb.written``)
      - 16 bits
      - 16
@@ -232,40 +235,32 @@ at ss), and they are compared with the same limit here.
      - at most 12 mV
      - -0.10
      - 0.10
-     - 0.10
-     - 0.10
+     - -0.10
+     - -0.10
      - 0.10
      - met
 
-``disturb.sl_return_ns`` adds 1000 ns when a source line is still more than 10 mV from VSSH at the
-end of the 40 ns run, so 1023.4 at ``ss_cap_bcs`` means that the line had not come back by then.
 ``sa_offset`` at the nominal latch resolves to the bench's search step (0.098 mV), which shows
 that the latch still resolves both ways at every crossing. ``read`` and ``disturb`` also print,
-outside any row, the time from SEL to MKOK (``disturb.select_ns``: 5.73, 3.35, 2.07, 2.29 and
-5.60 ns in the order of the table) and HD's return after a read (``read.hd_return_ns``: 19.4,
-11.3, 6.3, 7.4 and 20.0 ns).
+outside any row, the time from SEL to MKOK (``disturb.select_ns``: 4.31, 2.54, 1.52, 1.70 and
+4.17 ns in the order of the table) and HD's return after a read (``read.hd_return_ns``: 16.4,
+9.6, 5.3, 6.3 and 16.3 ns).
+
+An earlier run at commit f40210f, before ``slctl`` was resized for the extracted loads, had
+``decode`` stop at ``ss_cap_bcs`` with 'timestep too small' and the source line still off VSSH
+at the end of the ``ss_cap_bcs`` run. Both are gone in the run above.
 
 Causes
 ------
 
-Decode stopped at ``ss_cap_bcs``
-    ngspice stopped with 'timestep too small' at node ``clk`` at 724.0 ns of the 725 ns run, so
-    ``decode`` printed nothing. This is the convergence failure already listed as open
-    (``macro_convergence``), whose cause is not found. It was not rerun.
-
 Source line slow to return at ss
     After deselection MK falls to about 0.7 V and lingers there, as ``slctl`` intends, but the
-    far-end MK sense then takes several nanoseconds to raise MKB, so HD's pull-up starts late. In a
-    140 ns copy of the ``ss_cap_bcs`` deck, MK reached 0.75 V 7.7 ns after SEL fell, HD started to
-    rise at 13.8 ns and was at 90 % of VDD at 15.7 ns, and the source lines were within 10 mV of
-    VSSH only at 24.3 ns, because MN2 (0.75 um) restores the last tens of millivolts slowly at ss.
-    The extracted HD (48.2 fF against the 8 fF estimate) slows HD's rise as well. The CI corner
-    ss on the same extracted row gives the same picture (``signoff sim signoff/pawretain.toml
-    disturb --corner ss --samples 0``: ``hd_return_ns`` 16.0 and ``sl_return_ns`` 1023.4), so the
-    crossing adds nothing that ss does not already show. Both belong to the open items
-    ``disturb_sl_return``, ``select_budget_ss``, ``row_hd_load`` and ``row_extracted_macro``. At
-    ``ff_hot_low`` the return is 10.6 ns, where MN2 is at its weakest gate drive among the fast
-    crossings.
+    far-end MK sense then takes several nanoseconds to raise MKB, so HD's pull-up starts late, and
+    MN2 restores the last tens of millivolts slowly at ss. In the run above HD is back within
+    10 ns at every crossing (8.9 ns at ``ss_hot``, 9.8 ns at ``ss_cap_bcs``), but the source lines
+    take 12.8 and 14.8 ns there. The CI corner ss on the same extracted row gives 15.0 ns (the
+    clean-clone run of e8ed968), so the crossings add nothing that ss does not already show. Both
+    belong to the open items ``disturb_sl_return`` and ``select_budget_ss``.
 
 Source-line rise at ff
     ``read.sl_rise_mv`` peaks about 0.3 ns after the word line opens and falls to 12 mV within
@@ -277,10 +272,12 @@ Source-line rise at ff
     where the specification sizes MN1, so CI does not judge it at ff.
 
 Leakage ratio below 8
-    ``leak_ratio`` is defined at tt. At every hot crossing the periphery of the retained row
-    dilutes the cells' saving. At ``ss_hot`` the retained row draws 114 pA, of which the cells are
+    ``leak_ratio`` is defined at tt. At every hot crossing and at ``ff_cold`` the periphery of
+    the retained row dilutes the cells' saving. In the earlier run at f40210f, at ``ss_hot`` the
+    retained row drew 114 pA, of which the cells are
     27.7 pA and ``slctl``, ``slsw`` and ``rowdrv`` 85 pA. At the hot fast crossings the cells draw
     1.3 to 1.7 nA and ``slctl`` with ``slsw`` about 0.8 nA more, and at ``ff_cold`` ``slctl``
-    draws 40.0 pA against the cells' 165.4 pA. The ratio with the select rails on
-    (``idle_swon_ratio``) is below 1.4 wherever it misses, for the reason listed in the open item
-    of that row.
+    drew 40.0 pA against the cells' 165.4 pA. The resized ``slctl`` leaks more, and the ratio at
+    ``ss_hot`` fell from 2.35 to 1.95. The ratio with the select rails on (``idle_swon_ratio``) is
+    at most 1.02 except at ``ss_cap_bcs`` (7.21), for the reason listed in the open item of that
+    row.
