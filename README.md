@@ -53,7 +53,7 @@ benches can measure each.
 Every figure below is from one run of `.ci/run` on a clean clone of commit e8ed968 with an empty
 HOME, whose `make check` ran `signoff run` on `signoff/pawretain.toml` with `-j 8`, unless the row
 says otherwise. That run ended SIGNOFF FAIL for two reasons, and it stopped before
-`signoff/row.toml`. One `sa_offset` sample at ff stopped with 'timestep too small' after the
+`signoff/row.toml`, which was run on its own afterwards. One `sa_offset` sample at ff stopped with 'timestep too small' after the
 deck's maximum step had been raised, so the step is back at the value of the clean-clone run of
 853c7f8, whose `sa_offset` figures are given and whose deck is the same. The decoder fault was
 no longer caught, because the wider complement-line pull-downs hold SEL low for the row it
@@ -92,8 +92,8 @@ added to its configuration.
 | `hold_snm`: mean minus 3 sigma at 1.08 V, 40 samples | at least 60 mV | 198.6 to 264.4 mV | worst sf | schematic | met |
 | `power`: alternating reads and writes, 100 MHz | at most 320 uW | 652.6 uW | tt | extracted row | missed, open |
 | `power_bits` (own row): reads of the power bench | at least 128 bits | 128 | tt | extracted row | met |
-| `row_leak_ratio` (`signoff/row.toml`): the drawn row alone in idle | at least 8 | 8.33 (run of 853c7f8) | tt | extracted row | met |
-| row DRC, LVS (`signoff/row.toml`) | zero errors, a match | 0 DRC errors, LVS match (run of 853c7f8) | | drawn | met |
+| `row_leak_ratio` (`signoff/row.toml`): the drawn row alone in idle | at least 8 | 8.33 (`signoff run signoff/row.toml` on df45be6) | tt | extracted row | met |
+| row DRC, LVS (`signoff/row.toml`) | zero errors, a match | 0 DRC errors, LVS match (the same run) | | drawn | met |
 | `model_leak`, `seq_bench`, `seq_reset`, `seq_slack_slow`, `seq_slack_fast`, `seq_route` | | not measured | | | not built yet, open |
 
 `read` also prints the MN1 and MN2 overlap on deselection, 0.82 to 2.03 ns with both gates above
@@ -104,7 +104,7 @@ of `signoff/row.toml` (one group's source-line strap across its driver) were eac
 copy. In the run of e8ed968 the pull-down-source fault dropped the leakage ratio to 0.97 and the
 source-line fault lifted SL 66 to 102 mV above VSSH, and both were caught. The decoder fault of
 that run was not caught and has been replaced as described above. The row's fault was caught in
-the run of 853c7f8.
+the run of `signoff/row.toml` on df45be6, which ended SIGNOFF PASS.
 
 ### Idle leakage at ff, 1.32 V, 85 C
 
