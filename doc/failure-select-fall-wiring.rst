@@ -5,7 +5,8 @@ Deselection with the drawn row's select wiring
 nothing on SEL, MKOK, MK or HD. With the wiring that the drawn row's extraction gives each of
 these nets lumped into the bench's row load (WL 28.9 fF, SEL 35.7 fF, MKOK 20.4 fF, MK 55.0 fF,
 HD 43.1 fF), the old row's SEL fell to half VDD 2.15 ns after the CLK rise at ss, against the
-2 ns that ``decode_sel_fall`` allows (``signoff sim signoff/pawretain.toml decode --corner ss``).
+2 ns that ``decode_sel_fall`` allows (``signoff sim signoff/pawretain.toml decode --corner ss``
+on a working copy of 6e28638, schematic decoders with the drawn wiring).
 No word line opened wrongly and none overlapped another.
 
 Cause
