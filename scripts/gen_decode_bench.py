@@ -15,8 +15,8 @@ HOLD_NS = 0.3
 CLOSED_V = 0.2
 STEP_PS = 50
 MAX_STEP_NS = 1
-# wiring of the drawn row's nets to every other net, summed from its extraction (signoff run
-# signoff/row.toml on 853c7f8); the row's devices are in row_load itself
+# wiring of the drawn row's nets to every other net, summed from its extraction in the
+# clean-clone run of 853c7f8; the row's devices are in row_load itself
 WIRE_FF = {"WL": 28.9, "SEL": 35.7, "MKOK": 20.4, "MK": 55.0, "HD": 43.1}
 
 
