@@ -33,11 +33,11 @@ set_input_delay -clock CLK -clock_fall -min 0.0 [get_ports RST_N]
 # row lines (16 rows at the drawn row's 24.24 um pitch) on Metal2 at 0.169 fF/um, 146 um for the
 # column lines (the drawn row's width) on Metal3 at 0.183 fF/um. The oxide figure is above what
 # the kit's Liberty gives for its own gates (2.9 fF against 3.9 fF for sg13g2_inv_1), so the
-# loads lean heavy. SWON drives the one select-rail switch block beside the sequencer.
-# AT0 and AC0 reach a thick-oxide NAND input (rowdrv) in 8 rows and a complement pull-down in 8
-set_load 0.190 [get_ports {AT[0] AC[0]}]
-# bits 1 to 3 reach a thin-oxide NAND input instead
-set_load 0.169 [get_ports {AT[1] AT[2] AT[3] AC[1] AC[2] AC[3]}]
+# loads lean heavy.
+# each predecoded line reaches a thick-oxide NAND2 input (rowdrv) in 4 rows
+set_load 0.105 [get_ports {PA[*] PB[*]}]
+# each complement line reaches the thick-oxide SEL pull-down of the same 4 rows
+set_load 0.092 [get_ports {NA[*] NB[*]}]
 # word gates of 16 rows
 set_load 0.201 [get_ports WLEN]
 # precharge NOR inputs of 16 columns (colpre)
@@ -48,15 +48,13 @@ set_load 0.186 [get_ports WREN]
 set_load 0.149 [get_ports SAE]
 # one column's DW inverter and write stack (colpre)
 set_load 0.033 [get_ports {DW[*]}]
-# inverter, header and footer of the select rails (slsw)
-set_load 0.116 [get_ports SWON]
 
 # time the outputs
 # A control may take at most 2 ns from the CLK edge that moves it to the macro's pin, because
 # the specification gives the macro 2 ns from the CLK rise to the old row's SEL low. The
-# 3 ns output delay against the opposite edge says so. The address, select-rail and data lines
-# move at the rise; WLEN, WREN, SAE and PRE_N carry CLK itself and move at both edges.
-set controls [get_ports {AT[*] AC[*] SWON WLEN WREN SAE PRE_N}]
+# 3 ns output delay against the opposite edge says so. The predecoded and data lines move at
+# the rise; WLEN, WREN, SAE and PRE_N carry CLK itself and move at both edges.
+set controls [get_ports {PA[*] PB[*] NA[*] NB[*] WLEN WREN SAE PRE_N}]
 set_output_delay -clock CLK -clock_fall -max 3.0 $controls
 set_output_delay -clock CLK -max 3.0 -add_delay $controls
 set_output_delay -clock CLK -clock_fall -min 0.0 -add_delay $controls
@@ -72,3 +70,9 @@ set_output_delay -clock CLK -clock_fall -min 0.0 -add_delay [get_ports {DW[*]}]
 # write, so its change at the CLK rise is the intended opening, not a glitch on a gated clock.
 # The latches' closing at the CLK fall, through WLEN and WREN, keeps its setup check.
 set_disable_inferred_clock_gating [get_cells data_open_gate]
+
+# leave the replica's feedback to the macro benches
+# WLOFF rises once the replica word line has closed, 1 to 2 ns after the CLK rise, and reaches
+# SAE and PRE_N through two gates. Those outputs' 2 ns budget belongs to the CLK edges, so the
+# path from WLOFF is not timed here. The whole-macro benches run it at every corner.
+set_false_path -from [get_ports WLOFF]

@@ -7,10 +7,12 @@ module pawretain_seq (
     input  logic        WE,
     input  logic [3:0]  A,
     input  logic [15:0] D,
-    output logic [3:0]  AT,
-    output logic [3:0]  AC,
+    input  logic        WLOFF,
+    output logic [3:0]  PA,
+    output logic [3:0]  PB,
+    output logic [3:0]  NA,
+    output logic [3:0]  NB,
     output logic [15:0] DW,
-    output logic        SWON,
     output logic        WLEN,
     output logic        PRE_N,
     output logic        WREN,
@@ -19,10 +21,9 @@ module pawretain_seq (
 
     logic        act;
     logic        wr;
-    logic        swon;
     logic        read_pending;
-    logic [3:0]  address_true;
-    logic [3:0]  address_complement;
+    logic [3:0]  low_lines;
+    logic [3:0]  high_lines;
     logic [15:0] d;
     logic [15:0] write_data;
 
@@ -36,23 +37,22 @@ module pawretain_seq (
     logic        write_n;
     logic        data_open;
 
-    // register the access
-    // AT and AC come straight from their own registers, and SWON is registered as CE | act
-    // rather than formed as act | act_prev. An AND of two registers glitches when they change
-    // in opposite directions, which would briefly select a neighbouring row.
+    // register the access, predecoded
+    // Each predecoded line comes straight from its own register, because a decode after the
+    // registers glitches when two of them change in opposite directions, which would briefly
+    // select a neighbouring row. A CE-low edge clears every line, so the last row is deselected
+    // and its select rails go off at that edge.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            act                <= 1'b0;
-            wr                 <= 1'b0;
-            address_true       <= '0;
-            address_complement <= '0;
-            swon               <= 1'b0;
+            act        <= 1'b0;
+            wr         <= 1'b0;
+            low_lines  <= '0;
+            high_lines <= '0;
         end else begin
-            act                <= CE;
-            wr                 <= CE & WE;
-            address_true       <= {4{CE}} & A;
-            address_complement <= {4{CE}} & ~A;
-            swon               <= CE | act;
+            act        <= CE;
+            wr         <= CE & WE;
+            low_lines  <= {4{CE}} & (4'b0001 << A[1:0]);
+            high_lines <= {4{CE}} & (4'b0001 << A[3:2]);
         end
     end
 
@@ -78,29 +78,32 @@ module pawretain_seq (
     end
 
     // mux the precharge control
-    // PRE_N = CLK ? read_pending : act is built from kit gates because synthesis would drop the
-    // redundant term read_pending & act, which holds PRE_N high while CLK rises between a read
-    // and the next access.
+    // PRE_N = (CLK ? read_pending : act) | ~WLOFF is built from kit gates because synthesis
+    // would drop the redundant term read_pending & act, which holds PRE_N high while CLK rises
+    // between a read and the next access. WLOFF comes from the replica word line, so precharge
+    // returns only once the last word line has closed.
     sg13g2_inv_1 precharge_clock_inv (.Y(clock_n), .A(CLK));
     sg13g2_nand2_1 precharge_read_nand (.Y(precharge_read_n), .A(CLK), .B(read_pending));
     sg13g2_nand2_1 precharge_access_nand (.Y(precharge_access_n), .A(clock_n), .B(act));
     sg13g2_nand2_1 precharge_hold_nand (.Y(precharge_hold_n), .A(read_pending), .B(act));
-    sg13g2_nand3_1 precharge_or (.Y(precharge_n), .A(precharge_read_n), .B(precharge_access_n),
-                                 .C(precharge_hold_n));
+    sg13g2_nand4_1 precharge_or (.Y(precharge_n), .A(precharge_read_n), .B(precharge_access_n),
+                                 .C(precharge_hold_n), .D(WLOFF));
 
     // drive the row and column controls
     // Each level gated by CLK changes only at the edge that shuts its gate, so WLEN, WREN and SAE
-    // cannot glitch.
-    sg13g2_buf_4 swon_buffer (.X(SWON), .A(swon));
+    // cannot glitch. SAE also waits for WLOFF, so the sense amplifiers fire on bitlines that the
+    // closed word line has left floating.
     sg13g2_buf_4 wlen_buffer (.X(WLEN), .A(act & ~CLK));
     sg13g2_buf_4 wren_buffer (.X(WREN), .A(wr & ~CLK));
-    sg13g2_buf_4 sae_buffer (.X(SAE), .A(read_pending & CLK));
+    sg13g2_buf_4 sae_buffer (.X(SAE), .A(read_pending & CLK & WLOFF));
     sg13g2_buf_4 precharge_buffer (.X(PRE_N), .A(precharge_n));
 
-    // drive the address
-    for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : address
-        sg13g2_buf_2 true_buffer (.X(AT[bit_index]), .A(address_true[bit_index]));
-        sg13g2_buf_2 complement_buffer (.X(AC[bit_index]), .A(address_complement[bit_index]));
+    // drive the predecoded lines and their complements
+    for (genvar line = 0; line < 4; line++) begin : address
+        sg13g2_buf_2 low_buffer (.X(PA[line]), .A(low_lines[line]));
+        sg13g2_buf_2 high_buffer (.X(PB[line]), .A(high_lines[line]));
+        sg13g2_inv_2 low_complement (.Y(NA[line]), .A(low_lines[line]));
+        sg13g2_inv_2 high_complement (.Y(NB[line]), .A(high_lines[line]));
     end
 
     // hold the write data

@@ -25,31 +25,29 @@ def wrap(words, first, width=100):
 
 
 def decode_ports(row):
-    """AT/AC nets for a row's rowdrv: its NAND4 reads the AT ports, so each
-    address bit that is 0 in the row number is routed from the AC line."""
+    """Predecoded nets for a row's rowdrv (PA PB NA NB): A[1:0] picks the PA line
+    and A[3:2] the PB line, and NA/NB are their complements."""
     if not 0 <= row < 2 ** ADDRESS_BITS:
         raise ValueError(f"row {row} out of range")
-    true_ports, complement_ports = [], []
-    for bit in range(ADDRESS_BITS):
-        if (row >> bit) & 1:
-            true_ports.append(f"AT{bit}")
-            complement_ports.append(f"AC{bit}")
-        else:
-            true_ports.append(f"AC{bit}")
-            complement_ports.append(f"AT{bit}")
-    return true_ports + complement_ports
+    low, high = row % 4, row // 4
+    return [f"PA{low}", f"PB{high}", f"NA{low}", f"NB{high}"]
+
+
+def predecoded_lines():
+    return [f"{group}{line}" for group in ("PA", "PB", "NA", "NB") for line in range(4)]
 
 
 def array():
     ports = (bus("WL", ROWS) + bus("SEL", ROWS) + bus("MKOK", ROWS) + bus("BL", COLUMNS)
-             + bus("BLB", COLUMNS) + ["VDDA", "VDD", "VDDS", "VSSS", "VSSH", "VSS"])
+             + bus("BLB", COLUMNS) + ["VDDA", "VDD"] + bus("VDDS", ROWS) + bus("VSSS", ROWS)
+             + ["VSSH", "VSS"])
     text = HEADER.format(title="16-row array")
     text += ".include row.sp\n"
     text += wrap(ports, ".subckt array") + "\n"
     for row in range(ROWS):
         pins = ([f"WL{row}", f"SEL{row}", f"MKOK{row}"] + bus("BL", COLUMNS) + bus("BLB", COLUMNS)
                 + [f"SL{row}_{group}" for group in range(4)]
-                + ["VDDA", "VDD", "VDDS", "VSSS", "VSSH", "VSS"])
+                + ["VDDA", "VDD", f"VDDS{row}", f"VSSS{row}", "VSSH", "VSS"])
         text += wrap(pins + ["row"], f"XR{row}") + "\n"
     text += ".ends array\n"
     return text
@@ -64,29 +62,31 @@ def top(name="pawretain_sram", split_supplies=False, include_dir=""):
              + bus("Q", COLUMNS) + supplies + ["VDDA", "VSS", "VSSH"])
     title = "macro top" + (" with a supply a block group, for the power bench" if split_supplies else "")
     text = HEADER.format(title=title)
-    for block in ["seq", "slsw", "rowdrv", "array", "colpre", "sa"]:
+    for block in ["seq", "replica", "slsw", "rowdrv", "array", "colpre", "sa"]:
         text += f".include {include_dir}{block}.sp\n"
     text += wrap(ports, f".subckt {name}") + "\n\n"
 
     text += "* sequencer\n"
     pins = (["CLK", "RST_N", "CE", "WE"] + bus("A", ADDRESS_BITS) + bus("D", COLUMNS)
-            + bus("AT", ADDRESS_BITS) + bus("AC", ADDRESS_BITS) + bus("DW", COLUMNS)
-            + ["SWON", "WLEN", "PRE_N", "WREN", "SAE", supply["SEQ"], "VSS"])
+            + ["WLOFF"] + predecoded_lines() + bus("DW", COLUMNS)
+            + ["WLEN", "PRE_N", "WREN", "SAE", supply["SEQ"], "VSS"])
     text += wrap(pins + ["seq"], "XSEQ") + "\n\n"
 
-    text += "* select rails\n"
-    text += f"XSW SWON VDDS VSSS {supply['SLSW']} VSS slsw\n\n"
+    text += "* replica word line\n"
+    text += f"XREP WLEN WLOFF {supply['ROWDRV']} VSS replica\n\n"
 
-
-    text += "* row decoders and word drivers\n"
+    text += "* row decoders, word drivers and each row's select rails\n"
     for row in range(ROWS):
-        pins = decode_ports(row) + ["WLEN", f"MKOK{row}", f"SEL{row}", f"WL{row}",
-                                    supply["ROWDRV"], "VDDS", "VSSS", "VSS"]
+        pins = decode_ports(row) + ["WLEN", f"MKOK{row}", f"SEL{row}", f"SELB{row}", f"WL{row}",
+                                    supply["ROWDRV"], f"VDDS{row}", f"VSSS{row}", "VSS"]
         text += wrap(pins + ["rowdrv"], f"XRD{row}") + "\n"
+        text += (f"XSW{row} SEL{row} SELB{row} VDDS{row} VSSS{row} {supply['SLSW']} VSSH VSS "
+                 "slsw\n")
 
     text += "\n* cells and source-line drivers\n"
     pins = (bus("WL", ROWS) + bus("SEL", ROWS) + bus("MKOK", ROWS) + bus("BL", COLUMNS)
-            + bus("BLB", COLUMNS) + ["VDDA", supply["ROW"], "VDDS", "VSSS", "VSSH", "VSS"])
+            + bus("BLB", COLUMNS) + ["VDDA", supply["ROW"]] + bus("VDDS", ROWS) + bus("VSSS", ROWS)
+            + ["VSSH", "VSS"])
     text += wrap(pins + ["array"], "XARR") + "\n"
 
     text += "\n* columns\n"

@@ -11,10 +11,10 @@ PERIOD_NS = 10.0
 EDGES_NS = {"setup": (15.0, 25.0), "hold": (15.0, 35.0)}
 STEPS = 7
 WINDOW_NS = 2.0
-INPUTS = ["CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(16)]
+INPUTS = ["CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(16)] + ["WLOFF"]
 COPY_NAMES = ["ce", "we", "a", "d"]
-OUTPUTS = ([f"AT{bit}" for bit in range(4)] + [f"AC{bit}" for bit in range(4)] + [f"DW{bit}" for bit in range(16)]
-           + ["SWON", "WLEN", "PRE_N", "WREN", "SAE"])
+OUTPUTS = ([f"{group}{line}" for group in ("PA", "PB", "NA", "NB") for line in range(4)]
+           + [f"DW{bit}" for bit in range(16)] + ["WLEN", "PRE_N", "WREN", "SAE"])
 
 
 def bits(word, width):
@@ -35,9 +35,21 @@ class Copy:
 
 
 def level_table(fixed, changing):
-    table = {name: (level, level, level) for name, level in fixed.items()}
+    # WLOFF is held high, as between accesses, because it only gates SAE and PRE_N
+    table = {name: (level, level, level) for name, level in {"WLOFF": 1, **fixed}.items()}
     table.update(changing)
     return table
+
+
+def line_probes(old, new):
+    """The predecoded register lines that change when the address goes from old to new and back."""
+    probes = []
+    for group, low_bit in (("low", 0), ("high", 2)):
+        old_line, new_line = (old >> low_bit) & 3, (new >> low_bit) & 3
+        if old_line != new_line:
+            probes += [(f"{group}_lines_{old_line}", low_bit, (1, 0), (0, 1)),
+                       (f"{group}_lines_{new_line}", low_bit, (0, 1), (1, 0))]
+    return probes
 
 
 def copies():
@@ -54,10 +66,7 @@ def copies():
     address = Copy("a", level_table({"CE": 1, "WE": 0, **data_fixed},
                                     {f"A{bit}": (old, new, old) for bit, (old, new) in
                                      enumerate(zip(bits(5, 4), bits(10, 4)))}),
-                   [(f"address_true_{bit}", bit, (old, new), (new, old))
-                    for bit, (old, new) in enumerate(zip(bits(5, 4), bits(10, 4)))]
-                   + [(f"address_complement_{bit}", bit, (1 - old, 1 - new), (1 - new, 1 - old))
-                      for bit, (old, new) in enumerate(zip(bits(5, 4), bits(10, 4)))])
+                   line_probes(5, 10))
     data = Copy("d", level_table({"CE": 1, "WE": 1, **address_fixed},
                                  {f"D{bit}": (old, new, old) for bit, (old, new) in
                                   enumerate(zip(bits(0x5555, 16), bits(0xAAAA, 16)))}),

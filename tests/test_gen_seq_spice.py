@@ -69,7 +69,7 @@ def test_committed_netlist_ports():
             break
         subckt += line.lstrip("+").split()
     ports = (["CLK", "RST_N", "CE", "WE"] + [f"A{i}" for i in range(4)]
-             + [f"D{i}" for i in range(16)] + [f"AT{i}" for i in range(4)]
-             + [f"AC{i}" for i in range(4)] + [f"DW{i}" for i in range(16)]
-             + ["SWON", "WLEN", "PRE_N", "WREN", "SAE", "VDD", "VSS"])
+             + [f"D{i}" for i in range(16)] + ["WLOFF"]
+             + [f"{line}{i}" for line in ("PA", "PB", "NA", "NB") for i in range(4)]
+             + [f"DW{i}" for i in range(16)] + ["WLEN", "PRE_N", "WREN", "SAE", "VDD", "VSS"])
     assert subckt == [".subckt", "seq"] + ports

@@ -12,9 +12,9 @@ import gen_rw_bench as rw  # noqa: E402
 
 
 # decode wiring
-def test_decode_ports_route_zero_bits_from_complement_lines():
-    assert gen_netlists.decode_ports(5) == ["AT0", "AC1", "AT2", "AC3", "AC0", "AT1", "AC2", "AT3"]
-    assert gen_netlists.decode_ports(10) == ["AC0", "AT1", "AC2", "AT3", "AT0", "AC1", "AT2", "AC3"]
+def test_decode_ports_take_low_bits_on_pa_and_high_bits_on_pb():
+    assert gen_netlists.decode_ports(6) == ["PA2", "PB1", "NA2", "NB1"]
+    assert gen_netlists.decode_ports(9) == ["PA1", "PB2", "NA1", "NB2"]
 
 
 def test_decode_ports_reject_rows_outside_the_array():
@@ -25,7 +25,7 @@ def test_decode_ports_reject_rows_outside_the_array():
 
 
 def test_every_row_decodes_once():
-    rows = {tuple(gen_netlists.decode_ports(row)[:4]) for row in range(16)}
+    rows = {tuple(gen_netlists.decode_ports(row)[:2]) for row in range(16)}
     assert len(rows) == 16
 
 

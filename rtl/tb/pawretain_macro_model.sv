@@ -3,11 +3,11 @@
 `timescale 1ns/1ps
 
 module pawretain_macro_model (
-    input  logic [3:0]  AT,
-    input  logic [3:0]  AC,
+    input  logic [3:0]  PA,
+    input  logic [3:0]  PB,
     input  logic [15:0] DW,
-    input  logic        SWON,
     input  logic        WLEN,
+    input  logic        WLOFF,
     input  logic        PRE_N,
     input  logic        WREN,
     input  logic        SAE,
@@ -20,11 +20,12 @@ module pawretain_macro_model (
     logic [15:0] bitline;
     logic [15:0] bitline_bar;
 
-    logic [3:0]  at;
-    logic [3:0]  ac;
+    logic [3:0]  pa;
+    logic [3:0]  pb;
     logic [15:0] dw;
-    logic        swon;
     logic        wlen;
+    logic        wloff;
+    logic [ROWS-1:0] word_line;
     logic        pre_n;
     logic        wren;
     logic        sae;
@@ -33,21 +34,36 @@ module pawretain_macro_model (
     // The model acts on the last value of each time step, so the order of zero-delay events
     // inside the sequencer does not open a word line against precharge for an instant. The
     // testbench catches zero-width pulses on its own.
-    assign #0.001 {at, ac, dw, swon, wlen, pre_n, wren, sae} =
-        {AT, AC, DW, SWON, WLEN, PRE_N, WREN, SAE};
+    assign #0.001 {pa, pb, dw, wlen, wloff, pre_n, wren, sae} =
+        {PA, PB, DW, WLEN, WLOFF, PRE_N, WREN, SAE};
 
     initial begin
+        word_line = '0;
         bitline = '1;
         bitline_bar = '1;
         Q = 'x;
     end
 
     function automatic logic row_selected(input int row);
-        logic selected = 1'b1;
-        for (int bit_index = 0; bit_index < 4; bit_index++)
-            selected = selected & (row[bit_index] ? at[bit_index] : ac[bit_index]);
-        return selected;
+        return pa[row % 4] & pb[row / 4];
     endfunction
+
+    // open and close the word lines
+    // A row's word line opens with WLEN and its select, and stays open after either falls
+    // until the replica word line reports it closed (WLOFF).
+    task automatic drive_word_lines();
+        for (int row = 0; row < ROWS; row++) begin
+            logic opening = wlen & row_selected(row);
+            if (opening === 1'b1)
+                word_line[row] = 1'b1;
+            else if (opening !== 1'b0)
+                word_line[row] = 1'bx;
+            else if (wloff === 1'b1)
+                word_line[row] = 1'b0;
+            else if (wloff !== 1'b0 && word_line[row] !== 1'b0)
+                word_line[row] = 1'bx;
+        end
+    endtask
 
     // drive the columns
     // A write driver against precharge leaves the bitlines undefined.
@@ -65,13 +81,13 @@ module pawretain_macro_model (
     endtask
 
     // open the word lines
-    // A row opens only with its select rails on (SWON), its select and WLEN. An open row takes
-    // the write data, or discharges one bitline of each column on a read. Precharge under an
-    // open row leaves no split, and a write against it leaves the row's cells undefined.
+    // An open row takes the write data, or discharges one bitline of each column on a read.
+    // Precharge under an open row leaves no split, and a write against it leaves the row's cells
+    // undefined.
     task automatic open_rows();
         logic open;
         for (int row = 0; row < ROWS; row++) begin
-            open = wlen & swon & row_selected(row);
+            open = word_line[row];
             if (open === 1'b0)
                 continue;
             if (open !== 1'b1 || pre_n !== 1'b1) begin
@@ -92,7 +108,8 @@ module pawretain_macro_model (
         end
     endtask
 
-    always @(at, ac, dw, swon, wlen, pre_n, wren) begin
+    always @(pa, pb, dw, wlen, wloff, pre_n, wren) begin
+        drive_word_lines();
         drive_columns();
         open_rows();
     end

@@ -21,8 +21,8 @@ module pawretain_seq_reset_tb;
         for (int index = 0; index < OUTPUT_BITS; index++)
             unknown[index] = $isunknown(outputs[index]);
         ever_unknown = ever_unknown | unknown;
-        $display("%0.2f ns, %s: %0d unknown output bits (AT %b AC %b DW %h SWON %b WLEN %b PRE_N %b WREN %b SAE %b)",
-                 $realtime, label, $countones(unknown), AT, AC, DW, SWON, WLEN, PRE_N, WREN, SAE);
+        $display("%0.2f ns, %s: %0d unknown output bits (PA %b PB %b NA %b NB %b DW %h WLEN %b PRE_N %b WREN %b SAE %b)",
+                 $realtime, label, $countones(unknown), PA, PB, NA, NB, DW, WLEN, PRE_N, WREN, SAE);
     endtask
 
     // run one clock cycle, sampling each phase in its middle

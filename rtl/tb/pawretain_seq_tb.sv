@@ -32,8 +32,8 @@ module pawretain_seq_tb;
     `include "pawretain_seq_harness.svh"
 
     pawretain_macro_model macro (
-        .AT(AT), .AC(AC), .DW(DW), .SWON(SWON), .WLEN(WLEN), .PRE_N(PRE_N), .WREN(WREN), .SAE(SAE),
-        .Q(Q)
+        .PA(PA), .PB(PB), .DW(DW), .WLEN(WLEN), .WLOFF(WLOFF), .PRE_N(PRE_N), .WREN(WREN),
+        .SAE(SAE), .Q(Q)
     );
 
     // operation list
@@ -48,6 +48,9 @@ module pawretain_seq_tb;
     logic [15:0] reference [ROWS];
     logic [15:0] read_value [MAX_CYCLES];
     logic [15:0] expected_q = 'x;
+    logic [15:0] held_q = 'x;
+    bit          q_unknown = 1'b0;
+    bit          held_known = 1'b0;
     logic [15:0] lfsr = 16'hACE1;
 
     int          failures = 0;
@@ -151,13 +154,11 @@ module pawretain_seq_tb;
                     serial++;
                 end
 
-        // enter standby after a write and after a read
+        // enter standby in one CE-low edge after a write and after a read
         add(WRITE, 4'd9, "standby after a write");
-        add(IDLE, 4'd6);
         add(IDLE, 4'd9, "", 1'b0, 1'b1);
         add(READ, 4'd9);
         add(READ, 4'd2, "standby after a read");
-        add(IDLE, 4'd2);
         add(IDLE, 4'd13, "", 1'b0, 1'b1);
         add(IDLE, 4'd5);
 
@@ -186,10 +187,7 @@ module pawretain_seq_tb;
         selected = 0;
         row_found = -1;
         for (int row = 0; row < ROWS; row++) begin
-            logic match = 1'b1;
-            for (int bit_index = 0; bit_index < 4; bit_index++)
-                match = match & (row[bit_index] ? AT[bit_index] : AC[bit_index]);
-            if (match === 1'b1) begin
+            if ((PA[row % 4] & PB[row / 4]) === 1'b1) begin
                 selected++;
                 row_found = row;
             end
@@ -203,30 +201,33 @@ module pawretain_seq_tb;
 
     // check one sample against the cycle table
     // Expected levels by phase, for cycle n:
-    //   high phase: WLEN and WREN low; SAE high, and PRE_N high so that the bitlines still float,
-    //     exactly when cycle n-1 was a read
+    //   high phase, until the replica word line of an access in cycle n-1 has closed: WLEN,
+    //     WREN and SAE low, PRE_N high
+    //   high phase, after it: WLEN and WREN low; SAE high, and PRE_N high so that the bitlines
+    //     still float, exactly when cycle n-1 was a read
     //   low phase: WLEN high for an access, for the whole phase; WREN high for a write; SAE low;
     //     PRE_N high for an access, so precharge is off while the word line is open
-    //   both phases: AT/AC select the row of an access and no row otherwise; SWON high in an
-    //     access; DW holds the write data while WREN is high
-    //   during and after a reset pulse, up to the next rise: WLEN, WREN and SAE low, precharge on,
-    //     SWON low and no row selected
-    // SWON falls at the second CE-low edge after an access, because it is registered from CE and
-    // the previous cycle's access. It is therefore not checked in the first idle cycle after an
-    // access, and it must be low from the second one on, before the clock may stop.
+    //   both phases: PA and PB select the row of an access and no row otherwise, NA and NB are
+    //     their complements, and DW holds the write data while WREN is high
+    //   during and after a reset pulse, up to the next rise: WLEN, WREN and SAE low, precharge on
+    //     and no row selected
+    // One CE-low edge clears every predecoded line, so no row's select rails are on in an idle
+    // cycle, the first one after an access included.
     task automatic check_sample();
         int row_found;
         int selected;
         bit access;
-        bit swon_free;
+        bit closing;
 
         decode_rows(selected, row_found);
         access = is_access(cycle) && !reset_seen;
-        swon_free = !access && is_access(cycle - 1) && !reset_seen;
+        closing = high_phase && $realtime < wloff_rise_time;
 
         if ($isunknown(outputs))
-            fail($sformatf("unknown output bits, AT %b AC %b DW %b SWON %b WLEN %b PRE_N %b WREN %b SAE %b",
-                           AT, AC, DW, SWON, WLEN, PRE_N, WREN, SAE));
+            fail($sformatf("unknown output bits, PA %b PB %b NA %b NB %b DW %b WLEN %b PRE_N %b WREN %b SAE %b",
+                           PA, PB, NA, NB, DW, WLEN, PRE_N, WREN, SAE));
+        if (NA !== ~PA || NB !== ~PB)
+            fail($sformatf("NA %b NB %b are not the complements of PA %b PB %b", NA, NB, PA, PB));
 
         if (reset_seen) begin
             expect_bit("WLEN", WLEN, 1'b0);
@@ -236,8 +237,8 @@ module pawretain_seq_tb;
         end else if (high_phase) begin
             expect_bit("WLEN", WLEN, 1'b0);
             expect_bit("WREN", WREN, 1'b0);
-            expect_bit("SAE", SAE, is_read(cycle - 1));
-            expect_bit("PRE_N", PRE_N, is_read(cycle - 1));
+            expect_bit("SAE", SAE, !closing && is_read(cycle - 1));
+            expect_bit("PRE_N", PRE_N, closing || is_read(cycle - 1));
         end else begin
             expect_bit("WLEN", WLEN, access);
             expect_bit("WREN", WREN, access && kind[cycle] == WRITE);
@@ -247,14 +248,11 @@ module pawretain_seq_tb;
                 fail($sformatf("DW is %h, %h expected", DW, data[cycle]));
         end
 
-        if (!swon_free)
-            expect_bit("SWON", SWON, access);
-
         if (access && (selected != 1 || row_found != address[cycle]))
-            fail($sformatf("AT %b AC %b select %0d rows, row %0d expected", AT, AC, selected,
+            fail($sformatf("PA %b PB %b select %0d rows, row %0d expected", PA, PB, selected,
                            address[cycle]));
         if (!access && selected != 0)
-            fail($sformatf("AT %b AC %b select %0d rows in a cycle without an access", AT, AC,
+            fail($sformatf("PA %b PB %b select %0d rows in a cycle without an access", PA, PB,
                            selected));
 
         // order within the cycle
@@ -262,46 +260,54 @@ module pawretain_seq_tb;
             fail("precharge on while WLEN is high");
         if (SAE === 1'b1 && PRE_N !== 1'b1)
             fail("PRE_N low while SAE is high");
-        if (WLEN === 1'b1 && SWON !== 1'b1)
-            fail("WLEN high while SWON is low");
+        if (WLOFF !== 1'b1 && PRE_N !== 1'b1)
+            fail("precharge on before the replica word line has closed");
+        if (WLOFF !== 1'b1 && SAE !== 1'b0)
+            fail("SAE high before the replica word line has closed");
         if (WREN === 1'b1 && WLEN !== 1'b1)
             fail("WREN high while WLEN is low");
 
-        if (Q !== expected_q)
+        // Q keeps the last read's word until SAE fires after the replica word line closes. A
+        // reset pulse leaves Q undefined until a read that follows it has completed.
+        if (closing && held_known && Q !== held_q)
+            fail($sformatf("Q is %h, %h held from the read before expected", Q, held_q));
+        if (!closing && !q_unknown && Q !== expected_q)
             fail($sformatf("Q is %h, %h expected", Q, expected_q));
     endtask
 
     // watch every output edge
-    // Allowed edges by signal (r: CLK rise, f: CLK fall): SWON, AT, AC and DW change at r; WLEN and
-    // WREN rise at f and fall at r; SAE rises at r and falls at f; PRE_N rises at f and falls at
-    // r or f. Any output may change when RST_N falls. DW must not change while WREN is high, and
-    // no output may change twice in one time step.
+    // Allowed edges by signal (r: CLK rise, f: CLK fall, w: the replica word line closing):
+    // the predecoded lines and DW change at r; WLEN and WREN rise at f and fall at r; SAE rises
+    // at w and falls at f; PRE_N rises at f and falls at w or f. Any output may change when RST_N
+    // falls. DW must not change while WREN is high, and no output may change twice in one time
+    // step.
     logic [OUTPUT_BITS-1:0] last_value;
     realtime last_change [OUTPUT_BITS];
 
-    // edges allowed for a rise and for a fall, as {at CLK fall, at CLK rise}
-    function automatic logic [1:0] allowed_edges(input int index, input logic value);
+    // edges allowed for a rise and for a fall, as {at w, at CLK fall, at CLK rise}
+    function automatic logic [2:0] allowed_edges(input int index, input logic value);
         case (index)
-            1, 3: return value ? 2'b10 : 2'b01;
-            2: return value ? 2'b10 : 2'b11;
-            4: return value ? 2'b01 : 2'b10;
-            default: return 2'b01;
+            0, 2: return value ? 3'b010 : 3'b001;
+            1: return value ? 3'b010 : 3'b110;
+            3: return value ? 3'b100 : 3'b010;
+            default: return 3'b001;
         endcase
     endfunction
 
     task automatic check_edge(input int index, input logic value);
         realtime now = $realtime;
-        logic [1:0] edges = allowed_edges(index, value);
+        logic [2:0] edges = allowed_edges(index, value);
         bit at_rise = now == clock_rise_time && CLK === 1'b1;
         bit at_fall = now == clock_fall_time && CLK === 1'b0;
+        bit at_close = now == wloff_rise_time;
 
         if (armed && now != reset_time) begin
             if (value === last_value[index] || now == last_change[index])
                 fail($sformatf("%s pulses within one time step", output_name(index)));
-            else if (!((edges[0] && at_rise) || (edges[1] && at_fall)))
-                fail($sformatf("%s %s away from its CLK edge", output_name(index),
+            else if (!((edges[0] && at_rise) || (edges[1] && at_fall) || (edges[2] && at_close)))
+                fail($sformatf("%s %s away from its edge", output_name(index),
                                value ? "rises" : "falls"));
-            if (index >= 13 && WREN === 1'b1)
+            if (index >= FIRST_DW && WREN === 1'b1)
                 fail($sformatf("%s changes while WREN is high", output_name(index)));
         end
         last_value[index] = value;
@@ -340,7 +346,6 @@ module pawretain_seq_tb;
     // run the list
     initial begin
         int low_ticks;
-        int swon_edge;
         int ce_low_edges;
 
         build();
@@ -362,14 +367,17 @@ module pawretain_seq_tb;
         #2.0;
 
         ce_low_edges = 0;
-        swon_edge = 0;
         for (cycle = 0; cycle < count; cycle++) begin
             if (section[cycle] != "")
                 $display("cycle %0d: %s, %0d failures so far", cycle, section[cycle], failures);
 
             // take the reference access
-            if (is_read(cycle - 1))
+            held_q = expected_q;
+            held_known = !q_unknown;
+            if (is_read(cycle - 1)) begin
                 expected_q = read_value[cycle - 1];
+                q_unknown = 1'b0;
+            end
             if (kind[cycle] == READ)
                 read_value[cycle] = reference[address[cycle]];
             if (kind[cycle] == WRITE)
@@ -392,6 +400,7 @@ module pawretain_seq_tb;
                     reset_time = $realtime;
                     RST_N = 1'b0;
                     reset_seen = 1'b1;
+                    q_unknown = 1'b1;
                 end
                 if (reset_pulse[cycle] && step == RESET_RELEASE_TICK)
                     RST_N = 1'b1;
@@ -401,20 +410,14 @@ module pawretain_seq_tb;
                     apply(cycle + 1);
                 if (step % 2 == 1)
                     check_sample();
-                if (step == 1) begin
+                if (step == 1)
                     ce_low_edges = is_access(cycle) ? 0 : ce_low_edges + 1;
-                    if (ce_low_edges > 0 && SWON === 1'b0 && swon_edge == 0)
-                        swon_edge = ce_low_edges;
-                    if (is_access(cycle))
-                        swon_edge = 0;
-                end
             end
 
             if (clock_stop[cycle]) begin
-                $display("clock stopped after CE-low edge %0d; SWON fell at CE-low edge %0d",
-                         ce_low_edges, swon_edge);
-                if (swon_edge == 0 || SWON !== 1'b0)
-                    fail("SWON still high with the clock stopped");
+                $display("clock stopped after CE-low edge %0d, PA %b PB %b", ce_low_edges, PA, PB);
+                if (PA !== 4'b0000 || PB !== 4'b0000)
+                    fail("a row is still selected with the clock stopped");
             end
         end
 
