@@ -63,15 +63,21 @@ The macro is made of these blocks:
    * - ``slctl``
      - break-before-make control of MK and HD
    * - ``rowdrv``
-     - static NAND4 decode and word driver, WL = WLEN and SEL and MKOK
+     - static NAND2 decode of the predecoded lines, SEL driver and word driver,
+       WL = WLEN and SEL and MKOK
    * - ``slsw``
-     - thick-oxide header and footer of the select rails, off while the macro is in standby
+     - one a row: thick-oxide header and footer of the row's select rails, switched by its own
+       select, and the clamps that hold them at their idle levels
+   * - ``replica``
+     - a copy of the word driver on a replica word line, which reports when the word line has
+       closed (WLOFF)
    * - ``colpre``
      - bitline precharge and equaliser, write drivers
    * - ``sa``
      - StrongARM latch, output latch and Q buffer
    * - ``seq``
-     - input registers, phases and read-pending register, synthesised into the kit's cells
+     - input registers, address predecode, phases and read-pending register, synthesised into
+       the kit's cells
 
 Ports
 -----
@@ -128,13 +134,14 @@ phases.
    * - edge
      - what happens
    * - CLK rise
-     - The inputs are registered. The old row is deselected and the new row's SL falls to VSS.
-       The sense amplifiers resolve a read registered at the previous rise, and Q changes.
+     - The inputs are registered. The old row is deselected and its select rails turn off. The
+       new row's select rails turn on and its SL falls to VSS.
    * - CLK fall
      - Precharge turns off, the word line of the addressed row rises, and for a write the write
        drivers turn on.
    * - next CLK rise
-     - A read's word line falls and its sense amplifiers fire. A write's word line falls.
+     - The word line falls. Once a replica word line driven like it has closed, the sense
+       amplifiers fire for a read and precharge returns.
 
 A read registered at one CLK rise gives its word on Q after the next rise (one cycle of
 latency). Q then holds until the next read completes, through writes and idle cycles. A cycle
@@ -144,10 +151,10 @@ After reset the word lines, MK, SAE and the write drivers are off, HD is high an
 on. Q is unknown after power-up and reset until the first read has completed. No supply order
 is needed at power-up.
 
-**Standby.** To enter standby, hold CE low for two CLK rises before you stop the clock. The
-first CE-low rise deselects the last row and the second turns the select rails off (SWON falls),
-so that the select rails are off while the clock is stopped. Stop the clock low. The data is
-retained with CLK stopped for any length of time, and you resume with an ordinary access.
+**Standby.** To enter standby, hold CE low for one CLK rise before you stop the clock. That
+rise deselects the last row, whose own select rails turn off with its select and settle at their
+idle levels. Stop the clock low. The data is retained with CLK stopped for any length of time,
+and you resume with an ordinary access.
 
 Timing
 ------

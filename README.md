@@ -20,30 +20,34 @@ standby current for a user of the macro.
 ```
  CLK RST_N CE WE A[3:0] D[15:0]
    |    |   |  |    |      |
- +-v----v---v--v----v------v--+ AT/AC[3:0] WLEN +-----------+ WL, SEL    +------------------------------+
- | seq: registers, phases,    |---------------->| rowdrv x16|----------->| row x16                      |
- | read-pending, clock gating |                 | NAND4 and |<-----------|  16 bitcell, 4 sldrv, slctl |
- +---+------------------+-----+                 | word drv  |   MKOK     +--+-------------+-------------+
-     | SWON             | PRE_N WREN DW SAE     +-----------+               | SL0..3      | BL/BLB[15:0]
-     v                  v                                                  |             |
- +--------+   VDDS  +----------------------+  BL/BLB                       |             |
- | slsw   |-------->| colpre x16: precharge|<------------------------------+-------------+
- | hv hdr |   VSSS  | equaliser, write drv |          +--------------------------+
- | hv ftr |-------->| (rows, rowdrv too)   |--------->| sa x16: StrongARM, latch |---> Q[15:0]
- +--------+         +----------------------+          +--------------------------+
+ +-v----v---v--v----v------v--+ PA/PB/NA/NB WLEN +-----------+ WL, SEL   +------------------------------+
+ | seq: registers, predecode, |----------------->| rowdrv x16|---------->| row x16                      |
+ | phases, read-pending       |                  | NAND2,    |<----------|  16 bitcell, 4 sldrv, slctl |
+ +---+------------------+-----+                  | word drv  |   MKOK    +--+-------------+-------------+
+     ^ WLOFF            | PRE_N WREN DW SAE      +-----+-----+              | SL0..3      | BL/BLB[15:0]
+ +---+-----+            v                        SEL,  | SELB               |             |
+ | replica |  +----------------------+           +-----v-----+  VDDSr,    |             |
+ | word    |  | colpre x16: precharge|<--------- | slsw x16  |  VSSSr     |             |
+ | line    |  | equaliser, write drv |   BL/BLB  | hdr, ftr, |---> row r  |             |
+ +---------+  +----------------------+           | clamps    |  and rowdrv r            |
+                         |                       +-----------+            |             |
+                         +-------------------------------------------------+-------------+
+                         |          +--------------------------+
+                         +--------->| sa x16: StrongARM, latch |---> Q[15:0]
+                                    +--------------------------+
 ```
-
 | block | file | contents |
 |---|---|---|
 | `bitcell` | `ip/bitcell.sp` | 6T cell of sg13_lv devices, pull-down sources on the row's source line |
 | `sldrv` | `ip/sldrv.sp` | MN1 (sg13_hv_nmos, SL to VSS), MN2 (sg13_lv_nmos, VSSH to SL) and a MIM capacitor from HD to SL, one per four cells |
 | `slctl` | `ip/slctl.sp` | break-before-make control of MK and HD, MKOK sensed at the far end of MK |
 | `row` | `ip/row.sp` | 16 cells, 4 `sldrv`, 1 `slctl` |
-| `rowdrv` | `ip/rowdrv.sp` | static NAND4 decode with SEL pulled down from the complement lines, WL = WLEN and SEL and MKOK |
-| `slsw` | `ip/slsw.sp` | shared hv header (VDDS) and hv footer (VSSS) for the select chains |
+| `rowdrv` | `ip/rowdrv.sp` | static NAND2 decode of the predecoded lines with SEL pulled down from their complements, WL = WLEN and SEL and MKOK |
+| `replica` | `ip/replica.sp` | a copy of the word driver on a replica word line; WLOFF once it has closed |
+| `slsw` | `ip/slsw.sp` | one a row: hv header (VDDS) and hv footer (VSSS) switched by the row's own select, with clamps to the idle levels |
 | `colpre` | `ip/colpre.sp` | precharge while PRE_N is low, or DONE is high and WREN is low; equaliser, write drivers |
 | `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved, output latch and Q buffer |
-| `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, phases, read-pending register, DW latches |
+| `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, address predecode, phases, read-pending register, DW latches |
 | `array`, `pawretain_sram` | generated `ip/array.sp`, `ip/pawretain_sram.sp` | 16 rows; the whole macro |
 | drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 145.65 x 24.24 um |
 
