@@ -45,8 +45,8 @@ extracted row. Every access that selects a new row pays this charge, which is ab
 .. figure:: row-layout.png
    :width: 100%
 
-   The first group of the drawn row, four cells and their source-line driver. The whole row is
-   145.65 x 24.24 um (``layout/row.py``, drawn under the kit's logic rules).
+   The drawn row, 16 cells, four source-line drivers and ``slctl`` at the right end. The row is
+   140.26 x 16.59 um (``layout/row.py``, drawn under the kit's logic rules).
 
 The macro is made of these blocks:
 

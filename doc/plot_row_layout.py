@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Row layout picture
+# Row layout pictures
 
 import argparse
 import os
@@ -11,14 +11,26 @@ import klayout.lay as lay
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
                           "klayout", "tech", "sg13g2.lyp")
+MARGIN = 0.5
+
+
+def save(view, box, path, width):
+    height = int(width * box.height() / box.width())
+    view.zoom_box(box)
+    view.save_image(path, width, height)
+    print(f"wrote {path} ({width} x {height})")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw a PNG of the first group of the row")
+    parser = argparse.ArgumentParser(description="draw PNGs of the whole row and of its first group")
     parser.add_argument("--gds", default=os.path.join(ROOT, "build", "gds", "row.gds"))
-    parser.add_argument("--output", default=os.path.join(ROOT, "doc", "row-layout.png"))
-    parser.add_argument("--width", type=int, default=2000)
+    parser.add_argument("--row", default=os.path.join(ROOT, "doc", "row-layout.png"))
+    parser.add_argument("--group", default=os.path.join(ROOT, "doc", "row-group.png"))
+    parser.add_argument("--width", type=int, default=1600)
     args = parser.parse_args()
+    if not os.path.isfile(args.gds):
+        print(f"error: no layout at {args.gds}; run make layout first")
+        return 2
 
     # load with the kit's layer colours
     view = lay.LayoutView()
@@ -42,13 +54,12 @@ def main():
             view.set_layer_properties(iterator, shown)
         iterator.next()
 
-    # first group of four cells and its driver
+    # draw the whole row, then the first group of four cells and its driver
+    save(view, box.enlarged(MARGIN, MARGIN), args.row, args.width)
     right = 4 * bitcell.width() + driver.width()
-    group = db.DBox(box.left - 0.5, box.bottom - 0.5, box.left + right + 0.5, box.top + 0.5)
-    height = int(args.width * group.height() / group.width())
-    view.zoom_box(group)
-    view.save_image(args.output, args.width, height)
-    print(f"wrote {args.output} ({args.width} x {height})")
+    top = max(bitcell.top, driver.top)
+    group = db.DBox(box.left - MARGIN, box.bottom - MARGIN, box.left + right + MARGIN, top + MARGIN)
+    save(view, group, args.group, args.width * 2 // 3)
     return 0
 
 

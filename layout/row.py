@@ -46,6 +46,13 @@ CLASS_GAP = 1200
 WELL_GAP = 2000
 EDGE = 600
 
+# bitline centre from the cell's outer edge
+# Mirrored cells put two columns' bitlines on either side of their shared edge. Each line runs
+# over the cell's inside instead, midway between the edge and the SL stub, with a grounded Metal2
+# line on the edge between them. At the edge itself, a shield at the minimum space added 1.7 fF
+# a row to each bitline.
+BIT_LINE_X = 725
+
 # longest run of devices served by one tie at its end (LU.a and LU.b allow 20 um)
 TIE_REACH = 15000
 
@@ -60,6 +67,13 @@ FINGER_MAX = 2000
 ROW_TRACKS = [("VDDA", 1), ("VSS", 1), ("VSSH", 1), ("SL", 3), None, ("HD", 5), ("MK", 3), None,
               None, None]
 TOP_TRACKS = dict(slot for slot in ROW_TRACKS if slot)
+
+# channel places (slot, layer) of slctl's own nets, lowest first, before any slot above the channel
+# The row-wide tracks that end before slctl leave their slots free there, and Metal1 and Metal3
+# can share a slot. No track runs beside MK's Metal3 or under it, so that MK's load does not
+# grow. The Metal1 place under HD's Metal5 added no load to HD.
+CONTROL_SLOTS = [(0, 1), (0, 3), (1, 3), (2, 1), (2, 3), (3, 1), (3, 3), (4, 1), (4, 3), (5, 1),
+                 (7, 1), (8, 1), (8, 3), (9, 1), (9, 3)]
 
 # Metal5 strap from a MIM's bottom plate straight up to its track
 PLATE_STRAP = 600
@@ -337,8 +351,22 @@ def build_bitcell(devices):
     for x in (bl, q, sl, mirror(q), mirror(bl)):
         block.contacts(x - CONT_SIZE // 2, x + CONT_SIZE // 2, centre - CONT_SIZE // 2,
                        centre + CONT_SIZE // 2)
-    for x in (bl, sl, mirror(bl)):
-        block.via_pad(x, centre)
+    block.via_pad(sl, centre)
+
+    # bring each bitline contact under the diffusion's Metal1 and over to its line
+    # The strap stays 180 nm below the Q and QB risers and beside the word-line pad.
+    line = BIT_LINE_X
+    strap_top = centre - CONT_SIZE // 2 - 50 - 180
+    strap_bottom = strap_top - PAD
+    via_half = VIA_SIZE // 2 + 10
+    if line + via_half + 180 > sl - PAD // 2:
+        raise ValueError("bitcell: the bitline strap reaches the word-line pad")
+    for contact, far in ((bl, line), (mirror(bl), mirror(line))):
+        low, high = min(contact - PAD // 2, far - via_half), max(contact + PAD // 2, far + via_half)
+        block.rect(METAL[1], contact - PAD // 2, strap_bottom, contact + PAD // 2, centre + PAD // 2)
+        block.rect(METAL[1], low, strap_bottom, high, strap_top)
+        block.rect(VIA[1], far - VIA_SIZE // 2, strap_bottom + PAD // 2 - VIA_SIZE // 2,
+                   far + VIA_SIZE // 2, strap_bottom + PAD // 2 + VIA_SIZE // 2)
 
     # run the word line in poly under the diffusion
     down_bottom = centre - down_w // 2 - POLY_EXTENSION
@@ -348,13 +376,13 @@ def build_bitcell(devices):
     pass_top = centre + half + POLY_EXTENSION
     for x in (gate1, mirror(gate1) - pass_l):
         block.rect(GATPOLY, x, bar_top - PAD, x + pass_l, pass_top)
-    word_x = (bl + sl) // 2
+    word_x = sl
     block.contacts(word_x - CONT_SIZE // 2, word_x + CONT_SIZE // 2, bar_y - CONT_SIZE // 2,
                    bar_y + CONT_SIZE // 2)
     block.via_pad(word_x, bar_y)
 
     # tie the substrate below the word line
-    tie_x = (sl + mirror(bl)) // 2
+    tie_x = 0
     tie_top = bar_top - PAD - 240
     block.rect(ACTIV, tie_x - TAP // 2, tie_top - TAP, tie_x + TAP // 2, tie_top)
     block.rect(PSD, tie_x - TAP // 2 - 100, tie_top - TAP - 100, tie_x + TAP // 2 + 100, tie_top + 100)
@@ -413,7 +441,8 @@ def build_bitcell(devices):
     block.rect(METAL[1], q - c - 50, source_y - c, mirror(q) + c + 50, source_y + c)
     block.vdda_riser = (tap_x - c, source_y - c, tap_x + c)
 
-    block.columns = [(bl, centre, "BL"), (mirror(bl), centre, "BLB"), (sl, centre, "SL"),
+    via_y = strap_bottom + PAD // 2
+    block.columns = [(line, via_y, "BL"), (mirror(line), via_y, "BLB"), (sl, centre, "SL"),
                      (word_x, bar_y, "WL"), (tie_x, tie_y, "VSS")]
     # keep the word-line track 0.45 um below the bar so that its stub meets Metal2's least area
     block.word_y = bar_y - 450
@@ -635,14 +664,16 @@ def local_nets(block, global_nets, vertical_nets=()):
     return local
 
 
-def route_block(block, base, global_nets, vertical_nets=(), left_only=(), shield=None):
+def route_block(block, base, global_nets, vertical_nets=(), left_only=(), shield=None, edge_net=None):
     """Join the stubs of each net on its track; nets in vertical_nets run the block's height."""
-    local = getattr(block, "local_order", None) or local_nets(block, global_nets, vertical_nets)
     tracks = dict(global_nets)
-    for offset, net in enumerate(local):
-        tracks[net] = (track_y(len(ROW_TRACKS) + offset, base), 1)
-    block.height_top = max(track_y(len(ROW_TRACKS) + len(local), base) + EDGE,
-                           getattr(block, "upper_top", 0))
+    placed = getattr(block, "local_tracks", None)
+    if placed is None:
+        local = local_nets(block, global_nets, vertical_nets)
+        placed = {net: (track_y(len(ROW_TRACKS) + offset, base), 1) for offset, net in enumerate(local)}
+    tracks.update(placed)
+    highest = max([y for y, layer in placed.values()] + [track_y(len(ROW_TRACKS) - 1, base)])
+    block.height_top = max(highest + TRACK_PITCH + EDGE, getattr(block, "upper_top", 0))
 
     # Metal2 stubs, one for each terminal column, up or down to its track
     for x, y, net in block.columns:
@@ -687,6 +718,14 @@ def route_block(block, base, global_nets, vertical_nets=(), left_only=(), shield
         if net in vertical_nets:
             block.rect(METAL[2], x - STUB // 2, block.bottom_edge, x + STUB // 2, block.height_top)
 
+    # grounded lines on both edges, tied to their track
+    if edge_net is not None:
+        ty = tracks[edge_net][0]
+        for x in (0, block.width):
+            block.rect(METAL[2], x - WIRE // 2, block.bottom_edge, x + WIRE // 2, block.height_top)
+            block.rect(VIA[1], x - VIA_SIZE // 2, ty - VIA_SIZE // 2, x + VIA_SIZE // 2, ty + VIA_SIZE // 2)
+            block.rect(METAL[1], x - PAD // 2, ty - PAD // 2, x + PAD // 2, ty + PAD // 2)
+
     # Metal4 shield on the substrate net, stacked on the tie's stub
     if shield is not None:
         x = [x for x, y, n in block.columns if n == shield][0]
@@ -694,7 +733,8 @@ def route_block(block, base, global_nets, vertical_nets=(), left_only=(), shield
         block.rect(VIA[2], x - VIA_SIZE // 2, ty - VIA_SIZE // 2, x + VIA_SIZE // 2, ty + VIA_SIZE // 2)
         block.rect(METAL[3], x - 250, ty - PAD // 2, x + 250, ty + PAD // 2)
         block.rect(VIA[3], x - VIA_SIZE // 2, ty - VIA_SIZE // 2, x + VIA_SIZE // 2, ty + VIA_SIZE // 2)
-        block.rect(METAL[4], 0, block.bottom_edge, block.width, block.shield_top)
+        # Reach past both edges, since the stack can sit on an edge line.
+        block.rect(METAL[4], -PAD // 2, block.bottom_edge, block.width + PAD // 2, block.shield_top)
     return tracks
 
 
@@ -735,10 +775,12 @@ def build_row(ip_dir, output):
     lower_only = [n for n in lower if n not in upper_nets]
     shared = [n for n in lower if n in upper_nets]
     upper_only = sorted(upper_nets - set(lower) - set(control_nets))
-    control.local_order = lower_only + shared + upper_only
+    order = lower_only + shared + upper_only
+    slots = CONTROL_SLOTS + [(index, layer) for index in range(len(ROW_TRACKS), len(ROW_TRACKS) + len(order))
+                             for layer in (1, 3)]
+    control.local_tracks = {net: (track_y(index, base), layer) for net, (index, layer) in zip(order, slots)}
     heights = {net: row_tracks[net][0] for net in control_nets}
-    heights.update({net: track_y(len(ROW_TRACKS) + index, base)
-                    for index, net in enumerate(control.local_order)})
+    heights.update({net: y for net, (y, layer) in control.local_tracks.items()})
     fold_upper(control, upper_devices, heights, max(heights.values()) + TRACK // 2)
     for block in blocks.values():
         block.bottom_edge = bottom
@@ -747,7 +789,7 @@ def build_row(ip_dir, output):
     blocks["bitcell"].shield_top = row_tracks["SL"][0] + TRACK_PITCH
     cell_nets = {"VSS", "VDDA", "WL", "SL"}
     route_block(blocks["bitcell"], base, {n: row_tracks[n] for n in cell_nets},
-                vertical_nets=("BL", "BLB"), shield="VSS")
+                vertical_nets=("BL", "BLB"), shield="VSS", edge_net="VSS")
     route_block(blocks["sldrv"], base, {n: row_tracks[n] for n in ("VSS", "SL", "MK", "HD", "VSSH")},
                 left_only=("SL",))
     control_tracks = route_block(blocks["slctl"], base,

@@ -45,7 +45,7 @@ standby current for a user of the macro.
 | `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved, output latch and Q buffer |
 | `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, phases, read-pending register, DW latches |
 | `array`, `pawretain_sram` | generated `ip/array.sp`, `ip/pawretain_sram.sp` | 16 rows; the whole macro |
-| drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 145.65 x 24.24 um |
+| drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 140.26 x 16.59 um |
 
 The macro's ports are CLK, RST_N, CE, WE, A0 to A3, D0 to D15, Q0 to Q15, VDD (periphery),
 VDDA (cells), VSS and VSSH. VDD and VDDA are joined outside the macro and kept apart so that
@@ -209,8 +209,8 @@ side 3.99. Note that the model's ratio counts the cells and bitlines only, while
 (8.08) also counts `slctl`, `rowdrv` and the select rails.
 
 The split is far from a full swing, because the word line stays open until SAE and the
-complement bitline follows its neighbour. In the drawn row the bitlines of two mirrored cells
-run side by side (BLB0 beside BLB1, BL1 beside BL2) with 1.72 fF a row between them, 27.6 fF
+complement bitline follows its neighbour. In the drawn row of 4d79992 the bitlines of two mirrored cells
+ran side by side (BLB0 beside BLB1, BL1 beside BL2) with 1.72 fF a row between them, 27.6 fF
 along the column, against 0.09 fF between a cell's own BL and BLB. When the next column reads
 the side beside it, the floating line drops by nearly half of the swing. A copy of the `read`
 bench's deck at tt, run for its waveforms (the schematic periphery, extracted row), gave 0.2 mV on BL0 and 676.6 mV on BLB0
@@ -251,8 +251,10 @@ ones, runs the unit tests, measures the rules on the drawn row and then `make ch
 
 `layout/row.py` draws the row under the kit's logic rules from the sizes in `ip/`, with gdstk:
 16 cells mirrored in pairs at a 2.9 um pitch, each `sldrv` after its group of four, `slctl` at
-the row end. The row is 145.65 x 24.24 um and its extraction carries 437.0 fF of wiring, 28.9 fF of
-it on WL, 55.0 fF on MK and 43.1 fF on HD (the clean-clone run above). `signoff/row.toml` holds its DRC, LVS, extraction and
+the row end. The row is 140.26 x 16.59 um and its extraction carries 401.9 fF of wiring, 28.0 fF of
+it on WL, 51.3 fF on MK and 41.6 fF on HD. A bitline couples 0.115 fF a row to another column's
+bitline, against 2.51 to 2.63 fF in all. The note "Drawn row" in `doc/` gives the row's
+dimensions and loads against the previous drawing. `signoff/row.toml` holds its DRC, LVS, extraction and
 `row_idle`. LVS compares the layout with `build/lvs/row.sp`, the row's netlist less its estimated
 wire loads, which `scripts/gen_lvs_netlist.py` writes. `layout/rules.py` measures LU.b and the
 wide-line spacing, because the specification asks for a measurement of the project's own.
