@@ -2,8 +2,8 @@
 .subckt colpre BL BLB PRE_N DONE WREN DW VDD VSS
 
 * precharge gate: on while PRE_N is low, or DONE is high and no write is on
-* DONE falls about 1 ns after SAE, which ends at the CLK fall that also raises WREN, so without
-* the WREN term a read followed by a write ran its write drivers against precharge.
+* DONE falls with SAE at the CLK fall that also raises WREN, so WREN holds precharge off in case
+* DONE lags, because otherwise a read followed by a write runs its write drivers against precharge.
 XAP PRE PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ one NOR input, delay_inv.csv W=0.5u into 5 fF
 XAN PRE PRE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XWIP WRENB WREN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ local inverse of WREN, delay_inv.csv W=0.5u into 5 fF

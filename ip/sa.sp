@@ -5,8 +5,8 @@
 XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 $ limits the pair's current so it integrates near VGS 0.6 V, gm/ID 7 (gmid_lv_nmos.csv, tt, L=0.26, VGS=0.6); 150 ps to resolve 100 mV at tt
 
 * compare the bitlines
-XINN XN BL TAIL VSS sg13_lv_nmos w=2u l=1u ng=2 $ Vt sigma 2.8 mV a device from the kit's 3.9 mV um (sg13g2_moslv_mismatch.lib); its gate area sets the charge that XN and XP take back each read, so 2 um2 against 4.2 um2 at 16/0.26 for 99 fC against 148 fC a read
-XINP XP BLB TAIL VSS sg13_lv_nmos w=2u l=1u ng=2 $ same as XINN
+XINN XN BL TAIL VSS sg13_lv_nmos w=4u l=0.5u ng=2 $ 2 um2 of gate for 2.8 mV of Vt sigma from the kit's 3.9 mV um (sg13g2_moslv_mismatch.lib); 4/0.5 rather than 2/1 resolves 0.59 V against VSS in 0.79 ns instead of 1.34 ns at ss (one amplifier, SAE to DONE)
+XINP XP BLB TAIL VSS sg13_lv_nmos w=4u l=0.5u ng=2 $ same as XINN
 
 * regenerate
 XLNN OUTN OUTP XN VSS sg13_lv_nmos w=4u l=0.4u ng=4 $ largest offset term: 1.0 (tt) to 1.3 (ff) mV a mV of its Vt, so area for 3.1 mV sigma (sg13g2_moslv_mismatch.lib)
@@ -27,13 +27,17 @@ XSETN SET OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ light load on OUTN; sets th
 XRSTP RST OUTP VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ same as XSETP
 XRSTN RST OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ same as XSETN
 
-* raise DONE once either side has fired
+* raise DONE once either side has fired, and only while SAE is high
+* DONE turns its column's precharge on, so it must fall with SAE and not wait for the reset of
+* OUTN and OUTP, which ends about 1 ns later, while the next word line may already be rising.
+XDPE DONEB SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ ends DONE with SAE's fall
 XDP1 DM SET VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ series pair at twice the nMOS width (delay_inv.csv, wp=2 wn)
-XDP2 IDLE RST DM VDD sg13_lv_pmos w=0.6u l=0.13u $ same as XDP1
-XDN1 IDLE SET VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ light load on SET
-XDN2 IDLE RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ same as XDN1
-XDOP DONE IDLE VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives one colpre gate pair, about 3 fF (delay_inv.csv, 5 fF row)
-XDON DONE IDLE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ same as XDOP
+XDP2 DONEB RST DM VDD sg13_lv_pmos w=0.6u l=0.13u $ same as XDP1
+XDNE DONEB SAE DN VSS sg13_lv_nmos w=0.6u l=0.13u $ stacked on XDN1 or XDN2, so all three at twice the single nMOS width
+XDN1 DN SET VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ light load on SET
+XDN2 DN RST VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ same as XDN1
+XDOP DONE DONEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives one colpre gate pair, about 3 fF (delay_inv.csv, 5 fF row)
+XDON DONE DONEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ same as XDOP
 
 * hold the result after SAE falls
 * This latch has no reset, so an operating point can leave it balanced and drawing about 40 uA.

@@ -24,17 +24,15 @@ READ_WORD = 0xC6A9
 SELECT_NS = 5.0
 DESELECT_NS = 15.0
 WRITE_END_NS = 25.0
-SWON_OFF_NS = 35.0
 STOP_NS = 40.0
 # deselection must be over within one cycle
 RETURN_NS = 10.0
 BAND_V = 0.01
 
-# charge an idle drawn row takes on each line, as a capacitance: bitline wiring summed from the
+# charge an idle drawn row takes on each bitline, as a capacitance: wiring summed from the
 # extraction and averaged over the columns (BL 1.4 to 2.8 fF, BLB 3.1 to 3.2 fF) plus the pass
-# gate's drain, and the select rails as measured on an idle drawn row at tt (VDDS 1.0 to 1.2 V,
-# VSSS 0.2 to 0 V)
-IDLE_ROW_FF = {"BL": 2.3, "BLB": 3.3, "VDDS": 12.0, "VSSS": 37.8}
+# gate's drain; the idle rows' select rails are their own and stay off
+IDLE_ROW_FF = {"BL": 2.3, "BLB": 3.3}
 # NAND4 gates of a decoder on each address line, and its word gate on WLEN
 DECODER_INPUT_FF = 4.0
 DECODER_WLEN_FF = 5.0
@@ -88,12 +86,13 @@ def source(name, node, points):
 
 def circuit(read_row, written_row):
     bitlines = gen_netlists.bus("BL", COLUMNS) + gen_netlists.bus("BLB", COLUMNS)
-    supplies = ["VDDA", "VDD", "VDDS", "VSSS", "VSSH", "0"]
-    text = ["* select rails", "XSW SWON VDDS VSSS VDD 0 slsw", ""]
-    text += ["* read row and written row with their decoders"]
+    text = ["* read row and written row with their decoders and select rails"]
     for name, row in (("A", read_row), ("B", written_row)):
+        rails = [f"VDDS{name}", f"VSSS{name}"]
+        text.append(f"XSW{name} SWON{name} {' '.join(rails)} VDD 0 slsw")
         text.append(gen_netlists.wrap(gen_netlists.decode_ports(row) + ["WLEN", f"MKOK{name}", f"SEL{name}",
-                                      f"WL{name}", "VDD", "VDDS", "VSSS", "0", "rowdrv"], f"XD{name}"))
+                                      f"WL{name}", "VDD"] + rails + ["0", "rowdrv"], f"XD{name}"))
+        supplies = ["VDDA", "VDD"] + rails + ["VSSH", "0"]
         text.append(gen_netlists.wrap([f"WL{name}", f"SEL{name}", f"MKOK{name}"] + bitlines
                                       + [f"SL{name}{group}" for group in range(4)] + supplies + ["row"], f"XR{name}"))
     text += ["", "* columns"]
@@ -106,8 +105,6 @@ def circuit(read_row, written_row):
     for column in range(COLUMNS):
         text.append(f"XCI{column} BL{column} 0 cparasitic c={load['BL']:g}f")
         text.append(f"XCIB{column} BLB{column} 0 cparasitic c={load['BLB']:g}f")
-    text.append(f"XCVDDS VDDS 0 cparasitic c={load['VDDS']:g}f")
-    text.append(f"XCVSSS VSSS 0 cparasitic c={load['VSSS']:g}f")
     for line in gen_netlists.bus("AT", ADDRESS_BITS) + gen_netlists.bus("AC", ADDRESS_BITS):
         text.append(f"XC{line} {line} 0 cparasitic c={IDLE_ROWS * DECODER_INPUT_FF:g}f")
     text.append(f"XCWLEN WLEN 0 cparasitic c={IDLE_ROWS * DECODER_WLEN_FF:g}f")
@@ -121,7 +118,9 @@ def stimulus(read_row, written_row, word):
             node = f"{prefix.lower()}{index}_src"
             text.append(source(f"{prefix}{index}_SRC", node, address_points(read_row, written_row, index, complement)))
             text.append(f"XB{prefix}{index} {prefix}{index} {node} VB 0 sg13g2_buf_2")
-    controls = [("SWON", pulse(SELECT_NS, SWON_OFF_NS), "sg13g2_buf_4"),
+    # each row's rails turn on and off with its own select
+    controls = [("SWONA", pulse(SELECT_NS, DESELECT_NS), "sg13g2_buf_4"),
+                ("SWONB", pulse(DESELECT_NS, WRITE_END_NS), "sg13g2_buf_4"),
                 ("WLEN", pulse(SELECT_NS + PERIOD_NS / 2, DESELECT_NS)
                  + [(DESELECT_NS + PERIOD_NS / 2, 0), (DESELECT_NS + PERIOD_NS / 2 + EDGE_NS, 1),
                     (WRITE_END_NS, 1), (WRITE_END_NS + EDGE_NS, 0)], "sg13g2_buf_4"),

@@ -106,3 +106,17 @@ def test_stored_difference_window_covers_select_and_deselection():
 def test_bad_setups_fail(read_row, written_row, word):
     with pytest.raises(ValueError):
         disturb.deck(read_row, written_row, word)
+
+
+# select rails
+def test_each_row_has_rails_of_its_own_that_follow_its_select():
+    circuit = "\n".join(disturb.circuit(disturb.READ_ROW, disturb.WRITTEN_ROW))
+    assert "XSWA SWONA VDDSA VSSSA VDD 0 slsw" in circuit
+    assert "XSWB SWONB VDDSB VSSSB VDD 0 slsw" in circuit
+    assert " VDDS VSSS " not in circuit
+    text = "\n".join(disturb.stimulus(disturb.READ_ROW, disturb.WRITTEN_ROW, disturb.READ_WORD))
+    print("rails of the read row go off at the edge that deselects it")
+    assert (f"VSWONA_SRC swona_src 0 PWL( 0n 0 {disturb.SELECT_NS:g}n 0 {disturb.SELECT_NS + disturb.EDGE_NS:g}n {{vdd}}"
+            f" {disturb.DESELECT_NS:g}n {{vdd}} {disturb.DESELECT_NS + disturb.EDGE_NS:g}n 0 )") in text
+    assert (f"VSWONB_SRC swonb_src 0 PWL( 0n 0 {disturb.DESELECT_NS:g}n 0 {disturb.DESELECT_NS + disturb.EDGE_NS:g}n {{vdd}}"
+            f" {disturb.WRITE_END_NS:g}n {{vdd}} {disturb.WRITE_END_NS + disturb.EDGE_NS:g}n 0 )") in text

@@ -42,7 +42,8 @@ standby current for a user of the macro.
 | `rowdrv` | `ip/rowdrv.sp` | static NAND4 decode with SEL pulled down from the complement lines, WL = WLEN and SEL and MKOK |
 | `slsw` | `ip/slsw.sp` | shared hv header (VDDS) and hv footer (VSSS) for the select chains |
 | `colpre` | `ip/colpre.sp` | precharge while PRE_N is low, or DONE is high and WREN is low; equaliser, write drivers |
-| `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved, output latch and Q buffer |
+| `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved and while SAE is high, output latch and Q buffer |
+| `replica` | `ip/replica.sp` | copy of the word gate and driver on a word line loaded like a row's; WLOFF while WLEN is low and that line is low |
 | `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, phases, read-pending register, DW latches |
 | `array`, `pawretain_sram` | generated `ip/array.sp`, `ip/pawretain_sram.sp` | 16 rows; the whole macro |
 | drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 145.65 x 24.24 um |
