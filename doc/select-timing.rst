@@ -64,3 +64,9 @@ MN1's gates are most of MK's load, so a narrower MN1 shortens only the MK step. 
 fewer stages: XHP turned off straight from the select, and MK's pull-up gated by HD itself
 instead of through HDB and MKSETB. The thin-oxide devices cannot be widened, because
 ``idle.ratio`` is 8.08 at tt against its limit of 8.
+
+At ss the read bench is voided by the late sense of the read after a read (the note "Sense
+amplifier too slow once SAE waits for the word line"), so 25.6 mV is the first read's peak alone.
+At tt, with MN1 at 28 um, ``read`` gave 31.2 mV in the first read and 33.5 mV in the read
+after a read, so the read after a read raises SL about 2 mV more, and the width must be checked
+again at ss once that read is measured there.
