@@ -43,10 +43,10 @@ standby current for a user of the macro.
 | `slctl` | `ip/slctl.sp` | break-before-make control of MK and HD, MKOK sensed at the far end of MK |
 | `row` | `ip/row.sp` | 16 cells, 4 `sldrv`, 1 `slctl` |
 | `rowdrv` | `ip/rowdrv.sp` | static NAND2 decode of the predecoded lines with SEL pulled down from their complements, WL = WLEN and SEL and MKOK |
-| `replica` | `ip/replica.sp` | a copy of the word driver on a replica word line; WLOFF once it has closed |
 | `slsw` | `ip/slsw.sp` | one a row: hv header (VDDS) and hv footer (VSSS) switched by the row's own select, with clamps to the idle levels |
 | `colpre` | `ip/colpre.sp` | precharge while PRE_N is low, or DONE is high and WREN is low; equaliser, write drivers |
-| `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved, output latch and Q buffer |
+| `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved and while SAE is high, output latch and Q buffer |
+| `replica` | `ip/replica.sp` | copy of the word gate and driver on a word line loaded like a row's; WLOFF while WLEN is low and that line is low |
 | `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, address predecode, phases, read-pending register, DW latches |
 | `array`, `pawretain_sram` | generated `ip/array.sp`, `ip/pawretain_sram.sp` | 16 rows; the whole macro |
 | drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 140.26 x 16.59 um |
