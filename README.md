@@ -20,32 +20,36 @@ standby current for a user of the macro.
 ```
  CLK RST_N CE WE A[3:0] D[15:0]
    |    |   |  |    |      |
- +-v----v---v--v----v------v--+ AT/AC[3:0] WLEN +-----------+ WL, SEL    +------------------------------+
- | seq: registers, phases,    |---------------->| rowdrv x16|----------->| row x16                      |
- | read-pending, clock gating |                 | NAND4 and |<-----------|  16 bitcell, 4 sldrv, slctl |
- +---+------------------+-----+                 | word drv  |   MKOK     +--+-------------+-------------+
-     | SWON             | PRE_N WREN DW SAE     +-----------+               | SL0..3      | BL/BLB[15:0]
-     v                  v                                                  |             |
- +--------+   VDDS  +----------------------+  BL/BLB                       |             |
- | slsw   |-------->| colpre x16: precharge|<------------------------------+-------------+
- | hv hdr |   VSSS  | equaliser, write drv |          +--------------------------+
- | hv ftr |-------->| (rows, rowdrv too)   |--------->| sa x16: StrongARM, latch |---> Q[15:0]
- +--------+         +----------------------+          +--------------------------+
+ +-v----v---v--v----v------v--+ PA/PB/NA/NB WLEN +-----------+ WL, SEL   +------------------------------+
+ | seq: registers, predecode, |----------------->| rowdrv x16|---------->| row x16                      |
+ | phases, read-pending       |                  | NAND2,    |<----------|  16 bitcell, 4 sldrv, slctl |
+ +---+------------------+-----+                  | word drv  |   MKOK    +--+-------------+-------------+
+     ^ WLOFF            | PRE_N WREN DW SAE      +-----+-----+              | SL0..3      | BL/BLB[15:0]
+ +---+-----+            v                        SEL,  | SELB               |             |
+ | replica |  +----------------------+           +-----v-----+  VDDSr,    |             |
+ | word    |  | colpre x16: precharge|<--------- | slsw x16  |  VSSSr     |             |
+ | line    |  | equaliser, write drv |   BL/BLB  | hdr, ftr, |---> row r  |             |
+ +---------+  +----------------------+           | clamps    |  and rowdrv r            |
+                         |                       +-----------+            |             |
+                         +-------------------------------------------------+-------------+
+                         |          +--------------------------+
+                         +--------->| sa x16: StrongARM, latch |---> Q[15:0]
+                                    +--------------------------+
 ```
-
 | block | file | contents |
 |---|---|---|
 | `bitcell` | `ip/bitcell.sp` | 6T cell of sg13_lv devices, pull-down sources on the row's source line |
 | `sldrv` | `ip/sldrv.sp` | MN1 (sg13_hv_nmos, SL to VSS), MN2 (sg13_lv_nmos, VSSH to SL) and a MIM capacitor from HD to SL, one per four cells |
 | `slctl` | `ip/slctl.sp` | break-before-make control of MK and HD, MKOK sensed at the far end of MK |
 | `row` | `ip/row.sp` | 16 cells, 4 `sldrv`, 1 `slctl` |
-| `rowdrv` | `ip/rowdrv.sp` | static NAND4 decode with SEL pulled down from the complement lines, WL = WLEN and SEL and MKOK |
-| `slsw` | `ip/slsw.sp` | shared hv header (VDDS) and hv footer (VSSS) for the select chains |
+| `rowdrv` | `ip/rowdrv.sp` | static NAND2 decode of the predecoded lines with SEL pulled down from their complements, WL = WLEN and SEL and MKOK |
+| `slsw` | `ip/slsw.sp` | one a row: hv header (VDDS) and hv footer (VSSS) switched by the row's own select, with clamps to the idle levels |
 | `colpre` | `ip/colpre.sp` | precharge while PRE_N is low, or DONE is high and WREN is low; equaliser, write drivers |
-| `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved, output latch and Q buffer |
-| `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, phases, read-pending register, DW latches |
+| `sa` | `ip/sa.sp` | StrongARM latch, DONE once resolved and while SAE is high, output latch and Q buffer |
+| `replica` | `ip/replica.sp` | copy of the word gate and driver on a word line loaded like a row's; WLOFF while WLEN is low and that line is low |
+| `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, address predecode, phases, read-pending register, DW latches |
 | `array`, `pawretain_sram` | generated `ip/array.sp`, `ip/pawretain_sram.sp` | 16 rows; the whole macro |
-| drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 145.65 x 24.24 um |
+| drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 140.26 x 16.59 um |
 
 The macro's ports are CLK, RST_N, CE, WE, A0 to A3, D0 to D15, Q0 to Q15, VDD (periphery),
 VDDA (cells), VSS and VSSH. VDD and VDDA are joined outside the macro and kept apart so that
@@ -209,8 +213,8 @@ side 3.99. Note that the model's ratio counts the cells and bitlines only, while
 (8.08) also counts `slctl`, `rowdrv` and the select rails.
 
 The split is far from a full swing, because the word line stays open until SAE and the
-complement bitline follows its neighbour. In the drawn row the bitlines of two mirrored cells
-run side by side (BLB0 beside BLB1, BL1 beside BL2) with 1.72 fF a row between them, 27.6 fF
+complement bitline follows its neighbour. In the drawn row of 4d79992 the bitlines of two mirrored cells
+ran side by side (BLB0 beside BLB1, BL1 beside BL2) with 1.72 fF a row between them, 27.6 fF
 along the column, against 0.09 fF between a cell's own BL and BLB. When the next column reads
 the side beside it, the floating line drops by nearly half of the swing. A copy of the `read`
 bench's deck at tt, run for its waveforms (the schematic periphery, extracted row), gave 0.2 mV on BL0 and 676.6 mV on BLB0
@@ -251,8 +255,10 @@ ones, runs the unit tests, measures the rules on the drawn row and then `make ch
 
 `layout/row.py` draws the row under the kit's logic rules from the sizes in `ip/`, with gdstk:
 16 cells mirrored in pairs at a 2.9 um pitch, each `sldrv` after its group of four, `slctl` at
-the row end. The row is 145.65 x 24.24 um and its extraction carries 437.0 fF of wiring, 28.9 fF of
-it on WL, 55.0 fF on MK and 43.1 fF on HD (the clean-clone run above). `signoff/row.toml` holds its DRC, LVS, extraction and
+the row end. The row is 140.26 x 16.59 um and its extraction carries 401.9 fF of wiring, 28.0 fF of
+it on WL, 51.3 fF on MK and 41.6 fF on HD. A bitline couples 0.115 fF a row to another column's
+bitline, against 2.51 to 2.63 fF in all. The note "Drawn row" in `doc/` gives the row's
+dimensions and loads against the previous drawing. `signoff/row.toml` holds its DRC, LVS, extraction and
 `row_idle`. LVS compares the layout with `build/lvs/row.sp`, the row's netlist less its estimated
 wire loads, which `scripts/gen_lvs_netlist.py` writes. `layout/rules.py` measures LU.b and the
 wide-line spacing, because the specification asks for a measurement of the project's own.
