@@ -3,56 +3,112 @@ Idle leakage
 
 An idle row keeps its cell sources at VSSH = 0.5 V, so each cell holds 0.7 V (0.82 V at ff)
 with reverse body bias on its off pull-down and a negative gate-source voltage on its pass
-gates. The figures below come from ``benches/idle.sp`` on the schematic, one row with its
-``rowdrv``, the shared ``slsw`` and the precharge devices of its 16 columns, averaged over the
-last 200 ns of a 1.2 us transient. They were made by ``signoff sim signoff/pawretain.toml idle``
-at the corner named, on the circuits of the commit that carries this page.
+gates. The row's own select rails are off in idle and clamped to VSSH, so every thin-oxide
+pull-up on VDDS has its gate 0.7 V above its source and every thin-oxide pull-down on VSSS has
+its gate 0.5 V below its source.
 
-Fast, 1.32 V, 85 C
-------------------
+Bench
+-----
 
-``idle.pa_per_bit`` is 166.3 pA against the specification's limit of 200 pA.
+``benches/idle.sp`` holds one extracted row with its own ``rowdrv``, ``slsw`` and the precharge
+devices of its 16 columns, in four copies:
 
-.. list-table:: Current from VDD a bit at ff, 1.32 V, 85 C (pA)
+.. list-table::
    :header-rows: 1
 
-   * - part
-     - pA a bit
-   * - pull-down off, VDS 0.82 V, VSB 0.5 V
-     - 67.3
-   * - pull-up off, VDS 0.82 V
-     - 27.3
-   * - pull-up on, channel tunnelling at 0.82 V
-     - 11.8
-   * - pull-down on, channel tunnelling at 0.82 V
-     - 2.3
-   * - pass-gate overlap tunnelling, storage-node edge
-     - 1.7
-   * - bitline current through the precharge devices
-     - 3.4
+   * - copy
+     - use
+   * - retention
+     - selected at 5 ns and deselected at 15 ns, as a CE-low edge does, then idle
+   * - reference
+     - source lines tied to VSS, never selected; VDDA, ``rowdrv`` and bitline current only
+   * - settled
+     - retention with no access since the operating point, so every floating node sits at its
+       leakage balance
+   * - other rows accessed
+     - selected and deselected like the retention copy, then PA, NA and WLEN toggle from 9.0 to
+       9.4 us as accesses to rows on the same PA line do, and stay as in such an access with its
+       word line open
+
+``idle.ratio`` is the reference current over the retention copy's current and
+``idle.pa_per_bit`` the retention copy's current over 16, both averaged from 9 to 10 us after the
+deselection. ``ratio_settled`` and ``pa_per_bit_settled`` are the same figures for the settled
+copy, and ``swon_ratio`` uses the last copy from 9.6 to 10 us. Each copy's current counts its
+cells (VDDA), ``slctl``, ``rowdrv`` and ``slsw`` from VDD, the bitline current through the
+precharge devices and the gate current that the complement lines feed into ``rowdrv``. The
+``swon`` figure leaves the switching charge of the toggling lines out, because it is far larger
+than a cycle's leakage and is counted by ``power``.
+
+The bench also prints the rails' levels 1 us after deselection (``vdds_1us``, ``vsss_1us``),
+their extremes in that microsecond (``vdds_peak``, ``vsss_least``) and a ``trace`` line for each
+averaging window, which ``doc/plot_idle_trace.py`` draws.
+
+Results
+-------
+
+The figures below are from ``signoff sim signoff/pawretain.toml idle --corner tt,ff -j 2``
+on the commit that carries this page (extracted row, schematic periphery), about 3.7 minutes
+a corner on one core each.
+
+.. list-table:: Idle row, 9 to 10 us after its deselection
+   :header-rows: 1
+
+   * - figure
+     - tt, 1.2 V, 25 C
+     - ff, 1.32 V, 85 C
+   * - ``ratio``
+     - 8.04
+     - 7.70
+   * - ``pa_per_bit``
+     - 4.08 pA
+     - 159.6 pA
+   * - ``ratio_settled``
+     - 8.04
+     - 7.70
+   * - ``pa_per_bit_settled``
+     - 4.08 pA
+     - 159.6 pA
+   * - ``swon_ratio``
+     - 8.00
+     - 7.43
+   * - ``swon_pa_per_bit``
+     - 4.10 pA
+     - 165.4 pA
+   * - cells (VDDA), a row
+     - 44.1 pA
+     - 1746.9 pA
    * - ``slctl``
-     - 16.8
+     - 12.8 pA
+     - 276.0 pA
    * - ``rowdrv``
-     - 2.5
-   * - ``slsw``, whole, counted against one row
-     - 32.9
-   * - total
-     - 166.3
+     - 2.7 pA
+     - 47.1 pA
+   * - ``slsw``
+     - 1.7 pA
+     - 445.7 pA
+   * - bitlines
+     - 4.0 pA
+     - 38.2 pA
+   * - VSSH current
+     - 44.1 pA
+     - 1363.9 pA
+   * - VDDS, VSSS 1 us after deselection
+     - 0.500 V, 0.500 V
+     - 0.500 V, 0.500 V
+   * - VDDS highest, VSSS lowest in that microsecond
+     - 1.215 V, -0.121 V
+     - 1.341 V, -0.112 V
 
-The cell terms come from a single cell held at the idle voltages in ngspice at the same corner
-and add up to the row's measured cell current (110.6 pA a cell). The ``slsw`` term is the whole
-shared header and footer, which in the macro serve 16 rows. The row also draws 1.05 nA from VSSH,
-mostly MN1's leakage, which is not VDD current.
+The rails leave the supplies by up to 21 mV above VDD and 121 mV below VSS for about 2 ns after
+deselection, while slctl's gates move and before SELB has turned the clamps on.
 
-Typical, 1.2 V, 25 C
---------------------
+The ratio at tt is within 0.5 % of its limit. Of the 65.3 pA that the retention copy draws,
+``slctl`` takes 12.8 pA, most of it overlap tunnelling of thin-oxide devices whose gates face a
+drain at the other rail. In ``rowdrv`` the SEL pull-up and the word-line pull-up, 1 um each,
+tunnel 0.86 pA/um (off_lv_pmos_tt.csv), so any wider thin-oxide device that faces a low node in
+idle takes the ratio below 8.
 
-``idle.ratio`` is 8.43 against at least 8: 533.8 pA for the row with its source lines tied to
-VSS, against 63.4 pA in retention (cells 46.5, bitlines 5.8, ``slctl`` 6.9, ``rowdrv`` 2.1,
-``slsw`` 2.0). The stretch ratio of 20 is out of reach with this cell: the cells and bitlines
-alone draw 52.3 pA, which caps the ratio near 10.
+.. image:: idle-ratio.png
 
-With SWON on, as in back-to-back accesses of other rows, the same row draws 299 pA
-(``idle.swon_pa_per_bit`` 18.7) and the ratio falls to 1.8. The select chain's thin-oxide devices
-then see full rails. This figure is held by the project's own row ``idle_swon_ratio`` and is not
-met.
+``python3 doc/plot_idle_trace.py tt=RUN/spec/idle/tt/run.log ff=RUN/spec/idle/ff/run.log`` draws
+the plot from a run of both corners.

@@ -79,7 +79,9 @@ def test_garbled_sequences_fail(sequence):
 def test_deck_loads_every_word_line_and_decodes_each_row():
     text = decode.deck()
     assert text.count("VSSH 0 row_load\n") == decode.ROWS
-    assert "XRD10 AC0 AT1 AC2 AT3 AT0 AC1 AT2 AC3 WLEN MKOK10 SEL10 WL10" in text
+    assert "XRD10 PA2 PB2 NA2 NB2 WLEN MKOK10 SEL10 SELB10 WL10 VDD VDDS10 VSSS10 0 rowdrv" in text
+    assert "XSW10 SEL10 SELB10 VDDS10 VSSS10 VDD VSSH 0 slsw" in text
+    assert text.count(" slsw\n") == decode.ROWS
     assert text.count("sg13_lv_nmos w=0.6u l=0.13u") == 2 * decode.COLUMNS // 4
 
 
@@ -95,7 +97,8 @@ def run_checks(case, tmp_path):
     output = result.stdout + result.stderr
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     figures = {name: float(value) for name, value in figures.items()
-               if name in ("wrong_wl", "overlap_ns", "sel_fall_ns", "wl_checks", "deselections")}
+               if name in ("wrong_wl", "overlap_ns", "sel_fall_ns", "wl_checks", "deselections",
+                           "sel_rise_ns", "vdds_on_ns", "vsss_on_ns", "selections")}
     return figures, "Error" in output
 
 
@@ -105,9 +108,32 @@ def test_clean_cycles_give_the_slower_deselection(case, tmp_path):
     assert not errors
     assert figures["wrong_wl"] == 0
     assert figures["overlap_ns"] == pytest.approx(0, abs=1e-3)
-    assert figures["sel_fall_ns"] == pytest.approx(1.5, abs=0.02)
+    # the level integrals resolve each crossing to half of a 50 ps time step
+    assert figures["sel_fall_ns"] == pytest.approx(1.5, abs=0.03)
     assert figures["deselections"] == 2
     assert figures["wl_checks"] == decode.ROWS * 6
+
+
+@pytest.mark.parametrize("case", ["decode_clean.sp", "decode_clean_swapped.sp"])
+def test_clean_cycles_give_the_slower_select_and_rails(case, tmp_path):
+    figures, errors = run_checks(case, tmp_path)
+    assert not errors
+    assert figures["selections"] == 2
+    assert figures["sel_rise_ns"] == pytest.approx(1.5, abs=0.02)
+    # VDDS from 0.5 to 1.2 V over 0.8 ns, 90 % of 1.2 V, behind SEL's half-way point
+    assert figures["vdds_on_ns"] == pytest.approx(0.8 * 0.58 / 0.7, abs=0.02)
+    # VSSS from 0.5 to 0 V over 0.8 ns, 10 % of 1.2 V
+    assert figures["vsss_on_ns"] == pytest.approx(0.8 * 0.38 / 0.5, abs=0.02)
+
+
+def test_rails_that_never_turn_on_are_an_error(tmp_path):
+    figures, errors = run_checks("decode_rails_off.sp", tmp_path)
+    assert errors
+
+
+def test_fresh_selections_skip_rows_open_within_two_windows():
+    assert decode.fresh_selections([-1, 1, 1, 3, 1, -1]) == [-1, 1, -1, 3, -1, -1]
+    assert decode.fresh_selections([2, 5, 6, 2]) == [2, 5, 6, 2]
 
 
 def test_second_word_line_counts_as_wrong_and_overlaps(tmp_path):

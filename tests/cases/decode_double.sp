@@ -32,3 +32,35 @@ Vsel12 sel12 0 PWL(0 0)
 Vsel13 sel13 0 PWL(0 0)
 Vsel14 sel14 0 PWL(0 0)
 Vsel15 sel15 0 PWL(0 0)
+Vvdds0 vdds0 0 PWL(0 0.5)
+Vvdds1 vdds1 0 PWL(0 0.5 16n 0.5 16.4n 1.2 38n 1.2 39n 0.5 46n 0.5 46.4n 1.2)
+Vvdds2 vdds2 0 PWL(0 0.5)
+Vvdds3 vdds3 0 PWL(0 0.5 36.5n 0.5 37.3n 1.2 46n 1.2 47n 0.5)
+Vvdds4 vdds4 0 PWL(0 0.5)
+Vvdds5 vdds5 0 PWL(0 0.5)
+Vvdds6 vdds6 0 PWL(0 0.5)
+Vvdds7 vdds7 0 PWL(0 0.5)
+Vvdds8 vdds8 0 PWL(0 0.5)
+Vvdds9 vdds9 0 PWL(0 0.5)
+Vvdds10 vdds10 0 PWL(0 0.5)
+Vvdds11 vdds11 0 PWL(0 0.5)
+Vvdds12 vdds12 0 PWL(0 0.5)
+Vvdds13 vdds13 0 PWL(0 0.5)
+Vvdds14 vdds14 0 PWL(0 0.5)
+Vvdds15 vdds15 0 PWL(0 0.5)
+Vvsss0 vsss0 0 PWL(0 0.5)
+Vvsss1 vsss1 0 PWL(0 0.5 16.1n 0.5 16.9n 0 38n 0 39n 0.5 46n 0.5 46.4n 0)
+Vvsss2 vsss2 0 PWL(0 0.5)
+Vvsss3 vsss3 0 PWL(0 0.5 36.5n 0.5 36.7n 0 46n 0 47n 0.5)
+Vvsss4 vsss4 0 PWL(0 0.5)
+Vvsss5 vsss5 0 PWL(0 0.5)
+Vvsss6 vsss6 0 PWL(0 0.5)
+Vvsss7 vsss7 0 PWL(0 0.5)
+Vvsss8 vsss8 0 PWL(0 0.5)
+Vvsss9 vsss9 0 PWL(0 0.5)
+Vvsss10 vsss10 0 PWL(0 0.5)
+Vvsss11 vsss11 0 PWL(0 0.5)
+Vvsss12 vsss12 0 PWL(0 0.5)
+Vvsss13 vsss13 0 PWL(0 0.5)
+Vvsss14 vsss14 0 PWL(0 0.5)
+Vvsss15 vsss15 0 PWL(0 0.5)
