@@ -150,8 +150,8 @@ let settled = -(i(vvdda4) + i(vvddr4) + i(vvddd4) + i(vvddw4)) + bitline_xsettle
 
 * average over windows after the deselection at 15 ns; the figures take 9 to 10 us
 let after = 15.05e-9
-compose starts values 0.02e-6 0.05e-6 0.1e-6 0.2e-6 0.5e-6 1e-6 2e-6 5e-6 9e-6
-compose ends values 0.05e-6 0.1e-6 0.2e-6 0.5e-6 1e-6 2e-6 5e-6 9e-6 10e-6
+compose starts values 0.05e-6 0.1e-6 0.2e-6 0.5e-6 1e-6 2e-6 5e-6 9e-6
+compose ends values 0.1e-6 0.2e-6 0.5e-6 1e-6 2e-6 5e-6 9e-6 10e-6
 let index = 0
 while index < length(starts)
   let from = after + starts[index]

@@ -235,6 +235,12 @@ def checks(sequence):
               # CLK rise to SEL at half VDD, then SEL to VDDS at 90 % and VSSS at 10 % of VDD
               "if fresh[k] eq $row",
               "let edge = rises[k]",
+              # a row that the first edge after reset finds already selected has no edge to time
+              "meas tran sel_before find v(sel$row) at=$&edge",
+              "meas tran vdds_before find v(vdds$row) at=$&edge",
+              "meas tran vsss_before find v(vsss$row) at=$&edge",
+              "let ready = (sel_before lt vhalf) * (vdds_before lt vrail) * (vsss_before gt vfloor)",
+              "if ready",
               "meas tran sel_up when v(sel$row)=vhalf rise=1 td=$&edge",
               "meas tran vdds_up when v(vdds$row)=vrail rise=1 td=$&edge",
               "meas tran vsss_down when v(vsss$row)=vfloor fall=1 td=$&edge",
@@ -242,6 +248,7 @@ def checks(sequence):
               gen_read_bench.larger("vdds_on_ns", "(vdds_up - sel_up) * 1e9"),
               gen_read_bench.larger("vsss_on_ns", "(vsss_down - sel_up) * 1e9"),
               "let selections = selections + 1",
+              "end",
               "end",
               "let k = k + 1",
               "end",

@@ -126,6 +126,13 @@ def test_clean_cycles_give_the_slower_select_and_rails(case, tmp_path):
     assert figures["vsss_on_ns"] == pytest.approx(0.8 * 0.38 / 0.5, abs=0.02)
 
 
+def test_row_selected_before_its_edge_is_not_timed(tmp_path):
+    figures, errors = run_checks("decode_selected_early.sp", tmp_path)
+    assert not errors
+    assert figures["selections"] == 1
+    assert figures["vsss_on_ns"] == pytest.approx(0.2 * 0.38 / 0.5, abs=0.02)
+
+
 def test_rails_that_never_turn_on_are_an_error(tmp_path):
     figures, errors = run_checks("decode_rails_off.sp", tmp_path)
     assert errors
