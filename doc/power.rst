@@ -173,3 +173,60 @@ and ``rowdrv``, cells and VSSH 15.0 uW. The columns rose by 54 uW and the select
 ``row`` by 71 uW against the schematic row. The extracted bitlines, source lines, MK and HD
 carry more than their schematic estimates, and the wider ``slctl`` devices switch more charge.
 The split of the column rise between bitline and precharge load was not measured.
+
+Attempt 4: rails of each row's own
+----------------------------------
+
+Each row now has its own select rails with a 48 um header and a 24 um footer switched by its own
+select, the address is predecoded, precharge and SAE wait for the replica word line, and MN1 is
+28 um. The redrawn row (bitlines inside their cells) was extracted. ``signoff sim
+signoff/pawretain.toml power --corner tt`` on commit fe01fd2 (extracted row, schematic
+periphery) gave 664.5 uW with 128 of 128 read bits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - uW
+     - floor
+     - budget
+   * - columns (``colpre``)
+     - 193.2
+     - 77
+     - 80
+   * - sequencer
+     - 185.0
+     - 60
+     - 62
+   * - sense amplifiers
+     - 107.6
+     - 66
+     - 72
+   * - ``slsw`` (headers, footers, clamps)
+     - 88.5
+     - 53, with SEL, MK and WL
+     - 55
+   * - ``row`` (``slctl`` and the source-line drivers)
+     - 50.2
+     - 14
+     - 22
+   * - ``rowdrv``
+     - 38.2
+     - 15, with the cells and VSSH
+     - 15
+   * - cells and VSSH
+     - 1.7
+     -
+     -
+   * - total
+     - 664.5
+     - 290 to 300
+     - 314
+
+The total is 11.9 uW above the CI figure of the shared rails. Each access now swings two rows'
+header and footer gates (72 um of thick oxide, about 0.16 pF a row) and the predecoded lines,
+while the shared rails' larger switches moved once a cycle. The row fell by 15.6 uW with the
+lighter MN1 and the redrawn row's shorter wires. The columns and the sense amplifiers hardly
+moved, because every read's word line still stays open for the whole phase and the bitlines
+swing fully. The levers of the next attempt are the self-timed word line, the sense amplifier's
+energy and the sequencer's registers.
