@@ -33,3 +33,7 @@ The fix is not enough at ss. SAE's window is set by the word line's fall through
 gate's thick-oxide pull-up and the driver's thick-oxide pull-down (2.3 ns at ss), and by the
 droop from the neighbouring bitlines, which the redrawn row is to remove. At tt, with the 2/1 um pair, every read of the sequence was
 correct in every column.
+
+On the redrawn row the high bitline droops by 88 mV at ss instead of 0.54 V, every column
+resolves while SAE is high, and ``read`` at ss gives a value again (the note "Read data later than
+the strobe at ss").
