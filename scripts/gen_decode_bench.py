@@ -149,18 +149,29 @@ def row_load():
 
 
 def circuit():
-    lines = ["* sequencer and select rails",
+    lines = ["* sequencer and replica word line",
              gen_netlists.wrap(["CLK", "RST_N", "CE", "WE", bus("A", ADDRESS_BITS), bus("D", COLUMNS),
-                                bus("AT", ADDRESS_BITS), bus("AC", ADDRESS_BITS), bus("DW", COLUMNS),
-                                "SWON WLEN PRE_N WREN SAE VDD 0 seq"], "XSEQ"),
-             "XSW SWON VDDS VSSS VDD 0 slsw", "",
-             "* row decoders and their rows",
+                                "WLOFF", " ".join(gen_netlists.predecoded_lines()), bus("DW", COLUMNS),
+                                "WLEN PRE_N WREN SAE VDD 0 seq"], "XSEQ"),
+             "XREP WLEN WLOFF VDD 0 replica", "",
+             "* row decoders, their own select rails and their rows",
              "* The columns are left out to keep the bench short, so PRE_N, WREN, SAE and DW drive no load."]
     for row in range(ROWS):
         lines.append(" ".join([f"XRD{row}"] + gen_netlists.decode_ports(row)
-                              + [f"WLEN MKOK{row} SEL{row} WL{row} VDD VDDS VSSS 0 rowdrv"]))
-        lines.append(f"XRL{row} WL{row} SEL{row} MKOK{row} BLP VDDA VDD VDDS VSSS VSSH 0 row_load")
+                              + [f"WLEN MKOK{row} SEL{row} SELB{row} WL{row} VDD VDDS{row} VSSS{row} 0 rowdrv"]))
+        lines.append(f"XSW{row} SEL{row} SELB{row} VDDS{row} VSSS{row} VDD VSSH 0 slsw")
+        lines.append(f"XRL{row} WL{row} SEL{row} MKOK{row} BLP VDDA VDD VDDS{row} VSSS{row} VSSH 0 row_load")
     return "\n".join(lines)
+
+
+def fresh_selections(expected):
+    """Rows that open in a window after at least two windows of another row, or -1, so that
+    their select rails have had a cycle to go off before they turn on again."""
+    fresh = []
+    for index, row in enumerate(expected):
+        earlier = expected[max(0, index - 2):index]
+        fresh.append(row if row >= 0 and row not in earlier else -1)
+    return fresh
 
 
 def checks(sequence):
@@ -170,7 +181,8 @@ def checks(sequence):
              compose("stops", [span[1] for span in spans], "n"),
              compose("expected", [span[2] for span in spans]),
              compose("previous", [span[3] for span in spans]),
-             compose("rises", [span[4] for span in spans], "n")]
+             compose("rises", [span[4] for span in spans], "n"),
+             compose("fresh", fresh_selections([span[2] for span in spans]))]
     open_terms = " + ".join(f"(v(wl{row}) gt {CLOSED_V:g})" for row in range(ROWS))
     lines += [f"let open_rows = {open_terms}",
               "let two_open = open_rows gt 1",
@@ -180,7 +192,11 @@ def checks(sequence):
               "let overlap_ns = 0",
               # stays negative, and so fails, unless some deselection is measured
               "let sel_fall_ns = -1000",
-              "let deselections = 0"]
+              "let deselections = 0",
+              "let sel_rise_ns = -1000",
+              "let vdds_on_ns = -1000",
+              "let vsss_on_ns = -1000",
+              "let selections = 0"]
 
     # longest overlap of two open word lines in a window
     lines += ["let k = 0",
@@ -216,10 +232,29 @@ def checks(sequence):
               gen_read_bench.larger("sel_fall_ns", "(sel_high - clock_wait) * 1e9"),
               "let deselections = deselections + 1",
               "end",
+              # CLK rise to SEL at half VDD, then SEL to VDDS at 90 % and VSSS at 10 % of VDD
+              "if fresh[k] eq $row",
+              "let edge = rises[k]",
+              # a row that the first edge after reset finds already selected has no edge to time
+              "meas tran sel_before find v(sel$row) at=$&edge",
+              "meas tran vdds_before find v(vdds$row) at=$&edge",
+              "meas tran vsss_before find v(vsss$row) at=$&edge",
+              "let ready = (sel_before lt vhalf) * (vdds_before lt vrail) * (vsss_before gt vfloor)",
+              "if ready",
+              "meas tran sel_up when v(sel$row)=vhalf rise=1 td=$&edge",
+              "meas tran vdds_up when v(vdds$row)=vrail rise=1 td=$&edge",
+              "meas tran vsss_down when v(vsss$row)=vfloor fall=1 td=$&edge",
+              gen_read_bench.larger("sel_rise_ns", "(sel_up - edge) * 1e9"),
+              gen_read_bench.larger("vdds_on_ns", "(vdds_up - sel_up) * 1e9"),
+              gen_read_bench.larger("vsss_on_ns", "(vsss_down - sel_up) * 1e9"),
+              "let selections = selections + 1",
+              "end",
+              "end",
               "let k = k + 1",
               "end",
               "end"]
-    for name in ["wrong_wl", "overlap_ns", "sel_fall_ns", "wl_checks", "deselections"]:
+    for name in ["wrong_wl", "overlap_ns", "sel_fall_ns", "wl_checks", "deselections", "sel_rise_ns",
+                 "vdds_on_ns", "vsss_on_ns", "selections"]:
         lines.append(f'echo "{name} = $&{name}"')
     return lines
 
@@ -228,7 +263,8 @@ def deck(sequence=None):
     sequence = address_sequence() if sequence is None else sequence
     text = ["* decode: every address change through the sequencer and 16 row decoders",
             "* generated by scripts/gen_decode_bench.py; do not edit",
-            ".include ../ip/seq.sp", ".include ../ip/slsw.sp", ".include ../ip/rowdrv.sp",
+            ".include ../ip/seq.sp", ".include ../ip/replica.sp", ".include ../ip/slsw.sp",
+            ".include ../ip/rowdrv.sp",
             ".include ../ip/slctl.sp", ".include ../ip/sldrv.sp", "",
             row_load(), ""]
     text += ["* supplies", "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}", "VVSSH VSSH 0 {vssh}",
@@ -243,9 +279,11 @@ def control(sequence):
     if not sequence:
         raise ValueError("no addresses")
     stop = rw.rise_ns(len(sequence) + 1)
-    text = [".csparam vhalf={vdd/2}", ".csparam vopen={0.8*vdd}", ".control"]
-    text.append("save v(clk) " + " ".join(f"v(wl{row})" for row in range(ROWS)) + " "
-                + " ".join(f"v(sel{row})" for row in range(ROWS)))
+    text = [".csparam vhalf={vdd/2}", ".csparam vopen={0.8*vdd}", ".csparam vrail={0.9*vdd}",
+            ".csparam vfloor={0.1*vdd}", ".control"]
+    nodes = ["v(clk)"] + [f"v({net}{row})" for net in ("wl", "sel", "vdds", "vsss") for row in range(ROWS)]
+    # control lines take no continuation, so each wrapped line is a save of its own
+    text += gen_netlists.wrap(nodes, "save").replace("\n+", "\nsave").splitlines()
     text.append(f"tran {STEP_PS}p {stop:g}n 0 {MAX_STEP_NS:g}n")
     return text + checks(sequence) + [".endc"]
 
