@@ -5,9 +5,9 @@
 .include ../ip/colpre.sp
 
 * one row with its own supplies, its decoder, select rails and column precharge, bitline current probed
-.subckt row_copy ADDR SWON SL0 SL1 SL2 SL3 VDDA VDDR VDDD VDDW VDDC VSSH LOW
-XSW SWON VDDS VSSS VDDW 0 slsw
-XRD ADDR ADDR ADDR ADDR LOW LOW LOW LOW LOW MKOK SEL WL VDDD VDDS VSSS 0 rowdrv
+.subckt row_copy ADDR ADDRN SL0 SL1 SL2 SL3 VDDA VDDR VDDD VDDW VDDC VSSH LOW
+XSW SEL SELB VDDS VSSS VDDW VSSH 0 slsw
+XRD ADDR ADDR ADDRN ADDRN LOW MKOK SEL SELB WL VDDD VDDS VSSS 0 rowdrv
 XR WL SEL MKOK BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7
 + BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
@@ -84,8 +84,8 @@ XBHIGH HIGH VB VB 0 sg13g2_buf_4
 * retention, and the reference with its source lines tied to VSS
 * The reference row is selected with WLEN low, so its HD is low and its MN1 on, and no MN2 joins
 * VSSH to the grounded source lines.
-XRRDSV LOW LOW SLA0 SLA1 SLA2 SLA3 VDDA1 VDDR1 VDDD1 VDDW1 VDDC1 VSSH1 LOW row_copy
-XREF HIGH HIGH 0 0 0 0 VDDA2 VDDR2 VDDD2 VDDW2 VDDC2 VSSH2 LOW row_copy
+XRRDSV LOW HIGH SLA0 SLA1 SLA2 SLA3 VDDA1 VDDR1 VDDD1 VDDW1 VDDC1 VSSH1 LOW row_copy
+XREF HIGH LOW 0 0 0 0 VDDA2 VDDR2 VDDD2 VDDW2 VDDC2 VSSH2 LOW row_copy
 
 * cell data, the word 0xB4E1 in both rows
 * The cell nodes carry the extracted row's names (xc0_q), so this deck runs on the drawn row only.

@@ -13,7 +13,7 @@ EDGE_NS = 0.1
 STEP_PS = 10
 MAX_STEP_PS = 200
 
-# the rows differ in A3 alone, so one input of the read row's decoder deselects it
+# the rows differ in A3 alone, so PB alone changes and its complement line deselects the read row
 # (the read bench changes every address bit at once)
 READ_ROW = 10
 WRITTEN_ROW = 2
@@ -33,9 +33,7 @@ BAND_V = 0.01
 # extraction and averaged over the columns (BL 1.4 to 2.8 fF, BLB 3.1 to 3.2 fF) plus the pass
 # gate's drain; the idle rows' select rails are their own and stay off
 IDLE_ROW_FF = {"BL": 2.3, "BLB": 3.3}
-# NAND4 gates of a decoder on each address line, and its word gate on WLEN
-DECODER_INPUT_FF = 4.0
-DECODER_WLEN_FF = 5.0
+ROWS = 2 ** ADDRESS_BITS
 
 
 def bit(word, column):
@@ -48,8 +46,6 @@ def check_setup(read_row, written_row, word):
             raise ValueError(f"row {row} out of range")
     if read_row == written_row:
         raise ValueError("the written row must differ from the read row")
-    if read_row == 0 or written_row == 0:
-        raise ValueError("row 0 stands for no access, because AT and AC are low when CE is")
     if not 0 < word < 2 ** COLUMNS - 1:
         raise ValueError(f"word {word:#x} must hold both ones and zeros")
     for group in range(COLUMNS // 4):
@@ -58,15 +54,18 @@ def check_setup(read_row, written_row, word):
             raise ValueError(f"source line {group} would see one data value only")
 
 
-def address_points(read_row, written_row, index, complement):
-    """PWL points of AT or AC of one address bit: idle, read row, written row, idle."""
+def line_points(read_row, written_row, group, line):
+    """PWL points of predecoded line PA (group "A", A[1:0]) or PB (group "B", A[3:2]) number
+    line: idle, read row, written row, idle, and low whenever no row is addressed."""
     def level(row):
-        return 1 - bit(row, index) if complement else bit(row, index)
+        if row is None:
+            return 0
+        return int((row % 4 if group == "A" else row // 4) == line)
 
-    sequence = [(0.0, 0), (SELECT_NS, level(read_row)), (DESELECT_NS, level(written_row)), (WRITE_END_NS, 0)]
+    sequence = [(SELECT_NS, level(read_row)), (DESELECT_NS, level(written_row)), (WRITE_END_NS, 0)]
     points = [(0.0, 0)]
     current = 0
-    for time, value in sequence[1:]:
+    for time, value in sequence:
         if value != current:
             points += [(time, current), (time + EDGE_NS, value)]
             current = value
@@ -86,42 +85,43 @@ def source(name, node, points):
 
 def circuit(read_row, written_row):
     bitlines = gen_netlists.bus("BL", COLUMNS) + gen_netlists.bus("BLB", COLUMNS)
-    text = ["* read row and written row with their decoders and select rails"]
-    for name, row in (("A", read_row), ("B", written_row)):
-        rails = [f"VDDS{name}", f"VSSS{name}"]
-        text.append(f"XSW{name} SWON{name} {' '.join(rails)} VDD 0 slsw")
-        text.append(gen_netlists.wrap(gen_netlists.decode_ports(row) + ["WLEN", f"MKOK{name}", f"SEL{name}",
-                                      f"WL{name}", "VDD"] + rails + ["0", "rowdrv"], f"XD{name}"))
-        supplies = ["VDDA", "VDD"] + rails + ["VSSH", "0"]
-        text.append(gen_netlists.wrap([f"WL{name}", f"SEL{name}", f"MKOK{name}"] + bitlines
-                                      + [f"SL{name}{group}" for group in range(4)] + supplies + ["row"], f"XR{name}"))
+    text = ["* every row's decoder and select rails; the read and written rows are drawn"]
+    for row in range(ROWS):
+        rails = [f"VDDS{row}", f"VSSS{row}"]
+        drawn = row in (read_row, written_row)
+        # an undrawn row's word gate is held shut, so MKOK is tied low
+        ready = f"MKOK{row}" if drawn else "0"
+        text.append(f"XSW{row} SEL{row} SELB{row} {' '.join(rails)} VDD VSSH 0 slsw")
+        text.append(gen_netlists.wrap(gen_netlists.decode_ports(row) + ["WLEN", ready, f"SEL{row}", f"SELB{row}",
+                                      f"WL{row}", "VDD"] + rails + ["0", "rowdrv"], f"XD{row}"))
+        if drawn:
+            supplies = ["VDDA", "VDD"] + rails + ["VSSH", "0"]
+            text.append(gen_netlists.wrap([f"WL{row}", f"SEL{row}", f"MKOK{row}"] + bitlines
+                                          + [f"SL{row}_{group}" for group in range(4)] + supplies + ["row"],
+                                          f"XR{row}"))
     text += ["", "* columns"]
     for column in range(COLUMNS):
         text.append(f"XCP{column} BL{column} BLB{column} PRE_N DONE{column} WREN DW{column} VDD 0 colpre")
         text.append(f"XSA{column} BL{column} BLB{column} SAE Q{column} DONE{column} VDD 0 sa")
         text.append(f"XQL{column} QL{column} Q{column} VB 0 sg13g2_inv_1")
-    text += ["", "* the other rows on the bitlines and the other decoders on the shared lines"]
-    load = {line: IDLE_ROWS * value for line, value in IDLE_ROW_FF.items()}
+    text += ["", "* the undrawn rows on the bitlines"]
+    load = {line: (ROWS - 2) * value for line, value in IDLE_ROW_FF.items()}
     for column in range(COLUMNS):
         text.append(f"XCI{column} BL{column} 0 cparasitic c={load['BL']:g}f")
         text.append(f"XCIB{column} BLB{column} 0 cparasitic c={load['BLB']:g}f")
-    for line in gen_netlists.bus("AT", ADDRESS_BITS) + gen_netlists.bus("AC", ADDRESS_BITS):
-        text.append(f"XC{line} {line} 0 cparasitic c={IDLE_ROWS * DECODER_INPUT_FF:g}f")
-    text.append(f"XCWLEN WLEN 0 cparasitic c={IDLE_ROWS * DECODER_WLEN_FF:g}f")
     return text
 
 
 def stimulus(read_row, written_row, word):
-    text = ["* controls as the sequencer drives them, through kit buffers on the bench supply"]
-    for index in range(ADDRESS_BITS):
-        for prefix, complement in (("AT", False), ("AC", True)):
-            node = f"{prefix.lower()}{index}_src"
-            text.append(source(f"{prefix}{index}_SRC", node, address_points(read_row, written_row, index, complement)))
-            text.append(f"XB{prefix}{index} {prefix}{index} {node} VB 0 sg13g2_buf_2")
-    # each row's rails turn on and off with its own select
-    controls = [("SWONA", pulse(SELECT_NS, DESELECT_NS), "sg13g2_buf_4"),
-                ("SWONB", pulse(DESELECT_NS, WRITE_END_NS), "sg13g2_buf_4"),
-                ("WLEN", pulse(SELECT_NS + PERIOD_NS / 2, DESELECT_NS)
+    text = ["* controls as the sequencer drives them, through kit cells on the bench supply",
+            "* as in the sequencer, each PA/PB line has a buf_2 and its complement an inv_2 on one node"]
+    for group in ("A", "B"):
+        for line in range(4):
+            node = f"p{group.lower()}{line}_src"
+            text.append(source(f"P{group}{line}_SRC", node, line_points(read_row, written_row, group, line)))
+            text.append(f"XBP{group}{line} P{group}{line} {node} VB 0 sg13g2_buf_2")
+            text.append(f"XBN{group}{line} N{group}{line} {node} VB 0 sg13g2_inv_2")
+    controls = [("WLEN", pulse(SELECT_NS + PERIOD_NS / 2, DESELECT_NS)
                  + [(DESELECT_NS + PERIOD_NS / 2, 0), (DESELECT_NS + PERIOD_NS / 2 + EDGE_NS, 1),
                     (WRITE_END_NS, 1), (WRITE_END_NS + EDGE_NS, 0)], "sg13g2_buf_4"),
                 ("PRE_N", pulse(SELECT_NS + PERIOD_NS / 2, WRITE_END_NS), "sg13g2_buf_4"),
@@ -143,13 +143,13 @@ def stimulus(read_row, written_row, word):
     return text
 
 
-def initial_conditions(word):
+def initial_conditions(word, rows=(READ_ROW, WRITTEN_ROW)):
     """Both rows hold the read word in retention, so the write flips every cell of the written row."""
     words = []
-    for name in ("a", "b"):
+    for row in rows:
         for column in range(COLUMNS):
             true, complement = ("{vdd}", "{vssh}") if bit(word, column) else ("{vssh}", "{vdd}")
-            words.append(f"v(xr{name}.xc{column}_q)={true} v(xr{name}.xc{column}_qb)={complement}")
+            words.append(f"v(xr{row}.xc{column}_q)={true} v(xr{row}.xc{column}_qb)={complement}")
     for column in range(COLUMNS):
         words.append(f"v(xsa{column}.ql)=0 v(xsa{column}.qlb)={{vdd}}")
     return ".ic " + "\n+ ".join(words)
@@ -171,21 +171,16 @@ def stored_difference(row, column, word):
     return f"{true} - {complement}" if bit(word, column) else f"{complement} - {true}"
 
 
-def first_changed_bit(read_row, written_row):
-    changed = read_row ^ written_row
-    return next(index for index in range(ADDRESS_BITS) if (changed >> index) & 1)
-
-
 def measures(read_row, written_row, word):
     end = f"{STOP_NS:g}n"
     window_end = f"{DESELECT_NS + RETURN_NS:g}n"
     text = []
 
     # edges of the access
-    text.append("meas tran t_sel when v(sela)=vhalf rise=1")
-    text.append("meas tran t_mkok when v(mkoka)=vhalf rise=1")
-    text.append(f"meas tran t_deselect when v(sela)=vhalf fall=1 from={DESELECT_NS:g}n")
-    text.append(f"meas tran t_hd when v(xra.hd)=vhigh rise=1 from={DESELECT_NS:g}n")
+    text.append(f"meas tran t_sel when v(sel{read_row})=vhalf rise=1")
+    text.append(f"meas tran t_mkok when v(mkok{read_row})=vhalf rise=1")
+    text.append(f"meas tran t_deselect when v(sel{read_row})=vhalf fall=1 from={DESELECT_NS:g}n")
+    text.append(f"meas tran t_hd when v(xr{read_row}.hd)=vhigh rise=1 from={DESELECT_NS:g}n")
     text.append("let select_ns = (t_mkok - t_sel) * 1e9")
     text.append(f"let select_slack_ns = {SELECT_NS + PERIOD_NS / 2:g} - t_mkok * 1e9")
     text.append("let hd_return_ns = (t_hd - t_deselect) * 1e9")
@@ -194,7 +189,7 @@ def measures(read_row, written_row, word):
     text.append("let min_diff_mv = 1e6")
     text.append("let flipped = 0")
     for column in range(COLUMNS):
-        text.append(f"let diff = {stored_difference('a', column, word)}")
+        text.append(f"let diff = {stored_difference(read_row, column, word)}")
         text.append(f"meas tran diff_least min diff from={SELECT_NS:g}n to={window_end}")
         text.append(smaller("min_diff_mv", "diff_least * 1000"))
         text.append(f"meas tran diff_end find diff at={end}")
@@ -203,7 +198,7 @@ def measures(read_row, written_row, word):
     # the written row takes the inverse word
     text.append("let written = 0")
     for column in range(COLUMNS):
-        text.append(f"let diff = {stored_difference('b', column, word ^ 0xFFFF)}")
+        text.append(f"let diff = {stored_difference(written_row, column, word ^ 0xFFFF)}")
         text.append(f"meas tran diff_end find diff at={end}")
         text.append("let written = written + (diff_end gt 0)")
 
@@ -219,7 +214,7 @@ def measures(read_row, written_row, word):
     text.append("let sl_under_mv = 0")
     text.append("let sl_return_ns = 0")
     for group in range(4):
-        line = f"v(sla{group})"
+        line = f"v(sl{read_row}_{group})"
         text.append(f"meas tran sl_high max {line} from={SELECT_NS:g}n to={end}")
         text.append(larger("sl_peak_mv", "(sl_high - vsource) * 1000"))
         text.append(f"meas tran sl_low min {line} from={SELECT_NS:g}n to={end}")
@@ -246,12 +241,15 @@ def deck(read_row=READ_ROW, written_row=WRITTEN_ROW, word=READ_WORD):
     text += ["* supplies", "VVDD VDD 0 {vdd}", "VVDDA VDDA 0 {vdd}", "VVSSH VSSH 0 {vssh}", "VBENCH VB 0 {vdd}", ""]
     text += circuit(read_row, written_row) + [""]
     text += stimulus(read_row, written_row, word) + [""]
-    text += [initial_conditions(word), ""]
+    text += [initial_conditions(word, (read_row, written_row)), ""]
     text += [".options klu", ".csparam vhalf={vdd/2}", ".csparam vhigh={0.9*vdd}", ".csparam vsource={vssh}",
              ".control"]
-    saves = ["v(sela)", "v(mkoka)", "v(xra.hd)", "v(xra.mk)", "v(wla)", "v(wlb)"]
-    saves += [f"v(sla{group})" for group in range(4)] + [f"v(at{index})" for index in range(ADDRESS_BITS)]
-    saves += [f"v(xr{name}.xc{column}_q) v(xr{name}.xc{column}_qb)" for name in "ab" for column in range(COLUMNS)]
+    saves = [f"v(sel{read_row})", f"v(mkok{read_row})", f"v(xr{read_row}.hd)", f"v(xr{read_row}.mk)",
+             f"v(wl{read_row})", f"v(wl{written_row})"]
+    saves += [f"v(sl{read_row}_{group})" for group in range(4)]
+    saves += [f"v({line})" for line in gen_netlists.predecoded_lines()]
+    saves += [f"v(xr{row}.xc{column}_q) v(xr{row}.xc{column}_qb)" for row in (read_row, written_row)
+              for column in range(COLUMNS)]
     saves += [f"v(q{column})" for column in range(COLUMNS)]
     text += [f"save {' '.join(saves[index:index + 8])}" for index in range(0, len(saves), 8)]
     text.append(f"tran {STEP_PS}p {STOP_NS:g}n 0 {MAX_STEP_PS}p")

@@ -70,15 +70,18 @@ def written_word(word):
 def column_block():
     rows = range(ROWS)
     lines = ["* 16 rows with their decoders and select rails, SL of the accessed row brought out",
-             ".subckt read_column SWON0 AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 WLEN PRE_N SAE WREN",
+             ".subckt read_column PA0 PB0 NA0 NB0 WLEN PRE_N SAE WREN",
              f"+ {bus('DW', COLUMNS)} SL0 SL1 SL2 SL3 VDDA VDD VSSH"]
-    lines.append("* the idle rows' rails stay off, as their own select would keep them")
+    lines.append("* only row 0 is addressed, so the other predecoded lines rest low and their complements high")
+    for group in ("A", "B"):
+        for line in range(1, 4):
+            lines.append(f"VP{group}{line} P{group}{line} 0 0")
+            lines.append(f"VN{group}{line} N{group}{line} VDD 0")
     for row in rows:
-        enable = "SWON0" if row == 0 else "0"
-        lines.append(f"XSW{row} {enable} VDDS{row} VSSS{row} VDD 0 slsw")
+        lines.append(f"XSW{row} SEL{row} SELB{row} VDDS{row} VSSS{row} VDD VSSH 0 slsw")
     for row in rows:
-        ports = gen_netlists.decode_ports(row) + ["WLEN", f"MKOK{row}", f"SEL{row}", f"WL{row}", "VDD",
-                                                  f"VDDS{row}", f"VSSS{row}", "0", "rowdrv"]
+        ports = gen_netlists.decode_ports(row) + ["WLEN", f"MKOK{row}", f"SEL{row}", f"SELB{row}", f"WL{row}",
+                                                  "VDD", f"VDDS{row}", f"VSSS{row}", "0", "rowdrv"]
         lines.append(gen_netlists.wrap(ports, f"XRD{row}"))
     for row in rows:
         lines_out = [f"SL{group}" if row == 0 else f"SL{row}_{group}" for group in range(4)]
@@ -155,14 +158,16 @@ def stimulus():
             "XGPRE pre_gate PRE_ON WLOFF VB 0 sg13g2_nand2_1",
             "XREP WLEN_DUT WLOFF VDD 0 replica",
             "* each copy has buffers of its own, so that its lines carry one macro's load",
-            "* row 0 is the only row addressed, so its AC lines carry the select and AT stays low"]
+            "* row 0 is the only row addressed: PA0 and PB0 carry the select through a buf_2 and their",
+            "* complements through an inv_2 on the same node, as in the sequencer"]
     for copy in COPIES:
         text += [f"XBWLEN_{copy} WLEN_{copy} wlen_gate VB 0 sg13g2_buf_8",
                  f"XBWREN_{copy} WREN_{copy} wren_gate VB 0 sg13g2_buf_4",
                  f"XBSAE_{copy} SAE_{copy} sae_gate VB 0 sg13g2_buf_8",
-                 f"XBPRE_{copy} PRE_N_{copy} pre_gate VB 0 sg13g2_buf_8",
-                 f"XBSWON_{copy} SWON_{copy} sel_src VB 0 sg13g2_buf_4"]
-        text += [f"XBAC{bit}_{copy} AC{bit}_{copy} sel_src VB 0 sg13g2_buf_4" for bit in range(4)]
+                 f"XBPRE_{copy} PRE_N_{copy} pre_gate VB 0 sg13g2_buf_8"]
+        for group in ("A", "B"):
+            text += [f"XBP{group}0_{copy} P{group}0_{copy} sel_src VB 0 sg13g2_buf_2",
+                     f"XBN{group}0_{copy} N{group}0_{copy} sel_src VB 0 sg13g2_inv_2"]
     for column in range(COLUMNS):
         text.append(pwl(f"DW{column}_SRC", f"dw{column}_src", data_changes(column)))
         text.append(f"XBDW{column} DW{column} dw{column}_src VB 0 sg13g2_buf_2")
@@ -175,8 +180,8 @@ def inverse(changes):
 
 
 def copy_ports(copy):
-    address = "0 0 0 0 " + " ".join(f"AC{bit}_{copy}" for bit in range(4))
-    return (f"SWON_{copy} {address} WLEN_{copy} PRE_N_{copy} SAE_{copy} WREN_{copy} " + bus("DW", COLUMNS)).split()
+    address = " ".join(f"{line}0_{copy}" for line in ("PA", "PB", "NA", "NB"))
+    return (f"{address} WLEN_{copy} PRE_N_{copy} SAE_{copy} WREN_{copy} " + bus("DW", COLUMNS)).split()
 
 
 def initial_conditions(instances):

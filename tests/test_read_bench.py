@@ -135,11 +135,25 @@ def test_read_prints_the_correct_bits_of_the_worst_read():
 
 def test_idle_rows_have_their_own_decoders_and_rails():
     block = read.column_block()
-    assert "XRD0 AC0 AC1 AC2 AC3 AT0 AT1 AT2 AT3 WLEN MKOK0 SEL0 WL0 VDD VDDS0 VSSS0 0 rowdrv" in block
-    assert "XRD5 AT0 AC1 AT2 AC3 AC0 AT1 AC2 AT3 WLEN MKOK5 SEL5 WL5 VDD VDDS5 VSSS5 0 rowdrv" in block
-    assert "XSW0 SWON0 VDDS0 VSSS0 VDD 0 slsw" in block
-    assert "XSW7 0 VDDS7 VSSS7 VDD 0 slsw" in block
+    assert "XRD0 PA0 PB0 NA0 NB0 WLEN MKOK0 SEL0 SELB0 WL0 VDD VDDS0 VSSS0 0 rowdrv" in block
+    assert "XRD5 PA1 PB1 NA1 NB1 WLEN MKOK5 SEL5 SELB5 WL5 VDD VDDS5 VSSS5 0 rowdrv" in block
+    assert "XSW0 SEL0 SELB0 VDDS0 VSSS0 VDD VSSH 0 slsw" in block
+    assert "XSW7 SEL7 SELB7 VDDS7 VSSS7 VDD VSSH 0 slsw" in block
     assert " 0 0 MKOK" not in block
+
+
+def test_only_row_0_is_addressed():
+    block = read.column_block()
+    assert block.splitlines()[1].startswith(".subckt read_column PA0 PB0 NA0 NB0 WLEN")
+    print("the other lines rest low and their complements high")
+    for group in "AB":
+        for line in range(1, 4):
+            assert f"VP{group}{line} P{group}{line} 0 0" in block
+            assert f"VN{group}{line} N{group}{line} VDD 0" in block
+    text = "\n".join(read.stimulus())
+    for copy in read.COPIES:
+        assert f"XBPA0_{copy} PA0_{copy} sel_src VB 0 sg13g2_buf_2" in text
+        assert f"XBNB0_{copy} NB0_{copy} sel_src VB 0 sg13g2_inv_2" in text
 
 
 @pytest.mark.parametrize("operations, message", [
