@@ -1,11 +1,11 @@
 Source line kicked out of its band by the next precharge
 ========================================================
 
-On the redrawn row, ``disturb`` (nominal, extracted row) gave ``sl_return_ns`` of 9.32 ns at ss
-but 10.70 ns at sf, 9.81 ns at tt, 9.74 ns at ff and 9.80 ns at fs, although HD was back high
-2.3 to 5.0 ns after deselection at those corners. ``sl_peak_mv`` rose from about 3 mV at ss to
-15 to 27 mV at the other corners. The previous interlock gives the same figures at sf (10.72 ns
-and 27.1 mV), so ``slctl`` is not the cause.
+On the redrawn row, ``disturb`` (nominal, extracted row) gave ``sl_return_ns`` of 9.45 ns at ss
+but 10.83 ns at sf, 9.91 ns at tt, 9.84 ns at ff and 9.90 ns at fs, although HD was back high
+2.3 to 4.9 ns after deselection at those corners. ``sl_peak_mv`` rose from about 3 mV at ss to
+15 to 27 mV at the other corners. The previous interlock, with the previous select rails, gave
+10.72 ns and 27.1 mV at sf, so ``slctl`` is not the cause.
 
 Cause
 -----

@@ -30,7 +30,7 @@ Attempts
 --------
 
 Rows 1 to 3 are from the previous layout, rows 4 to 8 use the select rails and decoders of the
-previous version, and rows 9 to 14 the rails of each row's own with their idle clamps and the
+previous version, and rows 9 to 15 the rails of each row's own with their idle clamps and the
 decoder on PA, PB, NA and NB. Times are at ss.
 
 .. list-table::
@@ -134,24 +134,34 @@ decoder on PA, PB, NA and NB. Times are at ss.
      - 6.49
      - 11.45 pA
      - select-14
-   * - 14. as 13 with XHN, kept
+   * - 14. as 13 with XHN
      - 3.24
      - -0.42
      - 9.39
      - 6.60
      - 12.32 pA
      - select-20
+   * - 15. as 14, XMKP 5 um, kept
+     - 3.29
+     - -0.46
+     - 9.45
+     - 6.60
+     - 10.97 pA
+     - select-29
 
 Row 14's interlock with the select rails of row 4 gave 2.83 ns, 0.97 ns, 9.32 ns and 6.69 ns
 (select-21). With the rails of each row's own, ``idle`` at tt gave 7.996 for row 12's interlock
-(13.16 pA in ``slctl`` on the extracted row), so the kept version is the fastest one found within
-the ratio.
+(13.16 pA in ``slctl`` on the extracted row) and an ``idle.swon_ratio`` of 7.96 for row 14's
+(13.09 pA), so row 15 gives up 0.05 ns for 1.35 pA. Of the thin-oxide choices, XMKP at 5 um costs
+less time than a 0.3 um XSPG, which saved 0.64 pA and gave 3.36 ns (select-30). With row 15,
+``idle`` at tt gives 8.11 for ``idle.ratio`` and 8.07 for ``idle.swon_ratio``, with 12.20 pA in
+``slctl`` on the extracted row against 12.8 pA before (select-31).
 
 Steps at ss
 -----------
 
-The steps of the kept interlock (row 14) against the previous one (row 10), both with the rails of
-each row's own, from the CLK rise at 5 ns:
+The steps of row 14's interlock against the previous one (row 10), both with the rails of each
+row's own, from the CLK rise at 5 ns:
 
 .. list-table::
    :header-rows: 1

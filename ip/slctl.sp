@@ -5,7 +5,7 @@
 * XSPG passes HD itself to XMKP's gate, so MK's pull-up follows HD without an inverter and a NAND
 * in between. It conducts only once HD is an lv threshold below SEL, by which time MN2 is off.
 XSP1 MKSETB SEL VDD VDD sg13_hv_pmos w=1u l=0.45u $ holds MKSETB high in idle and raises it at deselection; 1 um, because 0.5 um left XMKP on 4.5 ns after SEL fell at ss (disturb, extracted row)
-XSPG MKSETB SEL HD VSS sg13_lv_nmos w=0.6u l=0.13u $ faces HD and MKSETB at VDD with its gate low in idle, 1.08 pA/um a side (off_lv_nmos_tt.csv, W=1, L=0.13, VDS=1.2), so no wider; 2 um of hv took 0.9 ns longer at ss (doc/select-timing.rst)
+XSPG MKSETB SEL HD VSS sg13_lv_nmos w=0.6u l=0.13u $ faces HD and MKSETB at VDD with its gate low in idle, 1.08 pA/um a side (off_lv_nmos_tt.csv, W=1, L=0.13, VDS=1.2), so no wider; a 2 um thick-oxide pass device brought MKOK 0.27 ns later at ss (doc/select-timing.rst)
 
 * reset MK once SEL and WL are low
 XRP1 RSTM SEL VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 $ MKRST into XMKN and XUNR, 40 fF with their gates and wiring; 3 um took 3.7 ns after SEL at ss on the extracted row, 8 um 2.3 ns (gmid_hv_pmos.csv, ss, L=0.45, VGS=-1.075: 5.6 uA/um); no wider, because SEL carries it
@@ -16,7 +16,7 @@ XRN2 MKRST WL VSSS VSS sg13_hv_nmos w=0.3u l=0.45u $ acts only while WL outlasts
 * drive MK
 * At deselection MK is pulled through XMKD, whose own gate is MK, so MK slows near MN1's threshold
 * and waits there for HD. XMKH then takes MK to VSS while HD rises, so their edges on SL cancel.
-XMKP MK MKSETB VDDS VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ MK carries 0.23 pF of MN1 gate and 52.8 fF of extracted wiring; its gate tunnels 1.17 pA/um in idle (MKSETB at VDD, MK low, tt), so 6 um is what the idle ratio leaves (doc/select-timing.rst)
+XMKP MK MKSETB VDDS VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ MK carries 0.26 pF of MN1 gate and 52.8 fF of extracted wiring; its gate tunnels 1.17 pA/um in idle (MKSETB at VDD, MK low, tt), so 5 um is what idle.swon_ratio leaves (doc/select-timing.rst)
 XMKN MK MKRST MKD VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ 187 uA at ss in full (gmid_hv_nmos.csv, ss, L=0.45, VGS=1.075) into the extracted MK
 XMKD MKD MK VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ a decade of current each 75 mV below 0.75 V at ss (gmid_hv_nmos.csv, ss, L=0.45, gm/ID 31), so MK lingers near 0.75 V; 16 um brings the extracted MK there within 5 ns of MKRST at ss
 XMKH MK HD VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 $ holds MK low in idle; 70 uA at ss takes MK from 0.7 V to VSS within HD's rise (gmid_hv_nmos.csv, ss, L=0.45, VGS=1.075)
