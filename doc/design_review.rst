@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it at the
 worst corner and recomputing its budgets. A second review of the plan added cases R-1 to R-3. After the first circuit had been simulated,
 the findings RV-1 to RV-8 came from its runs, a review of the revised cycle added RC-1 to RC-5, and the
-first whole-macro standby runs added RC-6.
+first whole-macro standby runs added RC-6. Runs of the drawn row's extraction added RV-9 to RV-15,
+and a review of the revision that followed added RP-1 to RP-5.
 Each row gives the failing case, its severity, the fix in this design and the test or run that
 covers it.
 
@@ -118,10 +119,12 @@ covers it.
      - The word line fell about 1 ns after the CLK rise while DONE had turned precharge on, lifting
        the stored 0 to 0.28 V at ff.
      - medium
-     - Not fixed in the circuit as built: the self-timed word line that ends each pulse within
-       1.5 ns of the CLK fall is set aside until the whole-macro runs with it converge
-       (``doc/power.rst``, attempts 2 and 3).
-     - listed as open
+     - Precharge returns only once a replica word line driven like the row's has closed
+       (WLOFF), so it no longer overlaps the closing word line. The self-timed word line that ends
+       each pulse within 1.5 ns of the CLK fall is still set aside (``doc/power.rst``, attempts 2
+       and 3).
+     - ``read`` (``pre_off_to_wl_ns``, ``wl_to_pre_on_ns``); ``seq_bench``; the pulse is listed
+       as open
    * - RV-5
      - ``read`` figures that cannot fail: an unsigned split, no row on ``q_correct``, an SL window
        that ended before the word line.
@@ -189,3 +192,87 @@ covers it.
      - The datasheet asks for two CLK rises with CE low before the clock stops.
      - ``standby`` holds CE low for two rises before it stops the clock and checks every stored
        bit after it
+   * - RV-9
+     - An access, one CE-low edge and a stopped clock left the shared select rails on, because SWON
+       fell only at the second CE-low edge.
+     - high
+     - SWON is gone. Each row's rails are switched by its own select, and the sequencer's
+       predecoded lines are all low after one CE-low edge, so that edge deselects the last row and
+       turns its rails off. The deselection completes on devices fed from VDD and VSS.
+     - ``seq_bench`` (standby after a write and after a read, one CE-low edge each); ``standby``
+       (one CE-low edge, 37.6 nA 10 us after it at tt, 64 of 64 bits)
+   * - RV-10
+     - ``idle`` started from settled rails, while after a real access the shared rails kicked beyond
+       the supplies and drifted back by leakage (ratio 1.04 after 10 us at tt).
+     - high
+     - ``slsw`` is one a row, with a header and footer switched by the row's own select and clamps
+       that hold both rails at VSSH in idle. ``idle`` starts from an access and averages 9 to 10 us
+       after it, beside the settled figures.
+     - ``idle`` (``ratio``, ``pa_per_bit``, their settled copies, rails at VSSH 1 us after
+       deselection); the rails still pass the supplies for about 2 ns after deselection (listed
+       as open)
+   * - RV-11
+     - After a write, PRE_N fell at the CLK rise while the written row's word line was still
+       closing.
+     - medium
+     - The sequencer holds PRE_N high and SAE low until the replica's WLOFF reports the word line
+       closed.
+     - ``seq_bench`` and its fault ``precharge_before_word_line_closes``; ``read``
+       (``pre_off_to_wl_ns``, ``wl_to_pre_on_ns``)
+   * - RV-12
+     - The sense amplifier's output latch has no reset, so Q is unknown after RST_N.
+     - low
+     - The datasheet states that Q is unknown after power-up and reset until the first read has
+       completed.
+     - datasheet (Operation); ``seq_bench`` leaves Q unchecked from a reset pulse until a read
+       completes
+   * - RV-13
+     - ``read`` tied the 15 idle rows' WL and SEL to ground.
+     - low
+     - Every idle row in ``read`` has its own ``rowdrv`` and ``slsw``.
+     - ``read`` (``idle_wl_mv``)
+   * - RV-14
+     - At ss, SEL to MKOK took 4.19 ns against 1.5 and SL came back to VSSH 15.0 ns after
+       deselection.
+     - high
+     - MN1 is 28 um, and the interlock passes HD straight to MK's pull-up and starts HD's fall on
+       thick oxide from VSS (note "Select timing and MN1 attempts"). SEL to MKOK is 3.29 ns at ss
+       and SL returns within 9.45 to 10.83 ns, so both stay open.
+     - ``disturb`` (``select_ns``, ``sl_return_ns``); listed as open (``select_budget_ss``,
+       ``disturb_sl_return``)
+   * - RV-15
+     - Neighbouring columns' bitlines ran side by side at minimum spacing, 1.72 fF a row between
+       them, and halved a small read split.
+     - medium
+     - The redrawn row runs each bitline inside its cell between grounded edge lines: 0.115 fF a
+       row to another column (note "Drawn row").
+     - ``read`` (``droop_mv`` with the neighbours reading opposite data, 88 mV at ss)
+   * - RP-1
+     - In a read after a read, DONE held precharge on into the next word line.
+     - high
+     - DONE holds its column's precharge on only while SAE is high.
+     - ``read`` (read after a read); ``rw_checker``
+   * - RP-2
+     - The power budget lay below its loads' floors.
+     - high
+     - ``doc/power.rst`` gives each part against the floors of C V^2 f (attempt 4, 664.5 uW).
+     - ``power``, listed as open
+   * - RP-3
+     - A kill device fighting a word gate whose inputs stay high draws current for most of each
+       cycle.
+     - high
+     - The replica's trip is to gate the word gates' enable. Not built yet.
+     - listed as open (``self_timed_word_line``)
+   * - RP-4
+     - Rails shared by a group of rows leave the group's other rows leaking during an access, and
+       a SEL driver on the rails that SEL switches never rises.
+     - high
+     - Rails of each row's own, switched by the row's select. The decode sits on VDD and VSS in
+       thick oxide, and its output SELB turns the header on, so SEL's pull-up on VDDS can rise.
+     - ``idle`` (``swon_ratio``); ``decode`` (``sel_rise_ns``, ``vdds_on_ns``, ``vsss_on_ns``);
+       the ss budget is listed as open
+   * - RP-5
+     - One pulse cannot give both a small read swing and a write at sf.
+     - medium
+     - Reads and writes are to take pulses of their own from the replica. Not built yet.
+     - listed as open (``self_timed_word_line``)

@@ -25,5 +25,6 @@ Fix
 The word line's close is the limit. In a trial copy with rowdrv's XGP0 at 4 um and XWN at 6 um,
 and the replica's copies of them alike, the word line reached 10 % 1.71 ns after the edge, SAE
 rose at 3.04 ns, and ``read`` at ss gave ``read_q_correct`` 16 with 0.43 ns, 26.6 mV and 4.8 %
-for the other rows. The replica changes with rowdrv, so the widths are taken in both at once. The
-strobe stays at 4.5 ns.
+for the other rows. The replica changes with rowdrv, so the widths must be taken in both at once.
+They are not taken yet, and ``read_q_correct`` at ss is listed as open until they are. The strobe
+stays at 4.5 ns.
