@@ -307,9 +307,12 @@ Idle and standby current
 ------------------------
 
 An idle row draws its current from VDDA and the bitlines through its cells, and from VDD in its
-row control. The ``idle`` bench holds one row in idle with the macro's own periphery around it,
-beside a reference row whose source lines are tied to VSS, and a third row while another row is
-accessed (SWON high). The figures are from the CI run (extracted row).
+row control, its decoder and its own select rails. The ``idle`` bench holds one row with the
+macro's own periphery around it. The row is accessed and then deselected as in the macro, and the
+currents are averaged from 9 to 10 us after the access. A reference row has its source lines tied
+to VSS. A copy of the row left idle for good gives the settled figures, and another copy stays
+idle while another row's access holds the shared lines. The figures are from the CI run of
+ab42907 (extracted row, schematic periphery).
 
 .. list-table::
    :header-rows: 1
@@ -317,18 +320,29 @@ accessed (SWON high). The figures are from the CI run (extracted row).
    * - figure
      - tt, 1.2 V, 25 C
      - ff, 1.32 V, 85 C
-   * - idle row current a bit, from VDD and VDDA
-     - 4.03 pA
-     - 173.5 pA
+   * - idle row current a bit, from VDD and VDDA, 9 to 10 us after an access
+     - 4.04 pA
+     - 168.2 pA
    * - ratio of the reference row's current to the idle row's
-     - 8.08
-     - 7.02
+     - 8.11
+     - 7.30
+   * - the same ratio, settled
+     - 8.12
+     - 7.30
    * - the same ratio while another row is accessed
-     - 1.12
-     - 0.45
+     - 8.07
+     - 7.06
+
+The row's select rails are clamped to VSSH within 1 us of deselection, so the ratio is reached
+almost at once after an access (``doc/idle-ratio.png``, drawn by ``doc/plot_idle_trace.py``
+from a run of ``idle`` at tt and ff on commit d06c6f2, extracted row, before the last change to
+``slctl``). For about 2 ns after deselection, before the clamps take
+over, VDDS rises to 1.22 V at tt and 1.35 V at ff and VSSS falls to -84 mV at tt.
+
+.. image:: idle-ratio.png
 
 Whole-macro standby comes from the ``standby`` bench. It writes two rows with different words
-and reads one of them, holds CE low for two CLK rises and stops the clock low for 200 us, then restarts
+and reads one of them, holds CE low for one CLK rise and stops the clock low for 200 us, then restarts
 the clock and reads both rows, with each block group on its own supply. The current is averaged
 from 9 to 10 us into standby (early) and over its last 20 us (settled). Every bit read,
 and Q held through standby, was correct at both corners (64 of 64 bits).

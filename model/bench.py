@@ -180,18 +180,21 @@ def bitline_deck(header, netlist, vdd, side, neighbour):
 
 
 def idle_circuit():
-    """The idle bench's one-row circuit, taken from its deck."""
+    """The idle bench's one-row circuit and its column, taken from its deck."""
     text = (ROOT / "benches" / "idle.sp").read_text()
-    match = re.search(r"^\.subckt idle_copy.*?^\.ends idle_copy\s*$", text,
-                      re.MULTILINE | re.DOTALL)
-    if not match:
-        raise ValueError("benches/idle.sp has no idle_copy subcircuit")
-    return match.group(0)
+    blocks = []
+    for name in ("column", "idle_row"):
+        match = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}\s*$", text,
+                          re.MULTILINE | re.DOTALL)
+        if not match:
+            raise ValueError(f"benches/idle.sp has no {name} subcircuit")
+        blocks.append(match.group(0))
+    return "\n".join(blocks)
 
 
 def idle_deck(header, netlist, stdcells):
-    """One idle row on transistors with the idle bench's circuit, checkerboard data."""
-    bitline_sum = " + ".join(f"i(v.xrrdsv.vbl{column}) + i(v.xrrdsv.vblb{column})"
+    """One settled idle row on transistors with the idle bench's circuit, checkerboard data."""
+    bitline_sum = " + ".join(f"i(v.xrrdsv.xb{column}.vbl) + i(v.xrrdsv.xb{column}.vblb)"
                              for column in range(16))
     states = " ".join(f"v(xrrdsv.xr.xc{cell}_q)={'0' if cell % 2 == 0 else '{vdd}'} "
                       f"v(xrrdsv.xr.xc{cell}_qb)={'{vdd}' if cell % 2 == 0 else '0'}"
@@ -200,8 +203,7 @@ def idle_deck(header, netlist, stdcells):
              f".include {stdcells}", idle_circuit(),
              "VVDDA VDDA 0 {vdd}", "VVDDR VDDR 0 {vdd}", "VVDDD VDDD 0 {vdd}", "VVDDW VDDW 0 {vdd}",
              "VVDDC VDDC 0 {vdd}", "VVSSH VSSH 0 {vssh}", "VBENCH VB 0 {vdd}",
-             "XBOFF SWOFF 0 VB 0 sg13g2_buf_4",
-             "XRRDSV SWOFF SLA0 SLA1 SLA2 SLA3 VDDA VDDR VDDD VDDW VDDC VSSH idle_copy",
+             "XRRDSV 0 0 VB VB 0 SLA0 SLA1 SLA2 SLA3 VDDA VDDR VDDD VDDW VDDC VSSH idle_row",
              f".ic {states}", ".options abstol=1e-15",
              ".control", "tran 1n 1.2u",
              f"let bitlines = {bitline_sum}",
