@@ -57,6 +57,33 @@ benches can measure each.
 
 ## Results
 
+The design has changed since the run that the table below comes from: each row now has its own
+select rails with idle clamps, the address is predecoded, SAE and precharge wait for a replica
+word line, `slctl` passes HD straight to MK's pull-up, MN1 is 28 um and the row is redrawn with
+its bitlines inside the cells. A clean-clone `.ci/run` of ab42907, which holds all of this, gave
+these figures before the session ended (extracted row, schematic periphery). Its model bench
+still read the previous `idle` deck and its pull-down fault the previous cell drawing, both fixed
+in 80924d8, and its whole verdict was not seen.
+
+| row | result | corner |
+|---|---|---|
+| `leak_ratio`, 9 to 10 us after an access | 8.11 (settled 8.12) | tt |
+| `leak_per_bit`, 9 to 10 us after an access | 168.2 pA (settled 168.2) | ff |
+| `idle_swon_ratio`, while another row is accessed | 8.07 | tt |
+| `rw_checker` | 512 at tt, ff, sf and fs, 152 at ss (open) | all |
+| `read_q_correct` | 16 at ff and sf, 8 at ss (open) | |
+| `read_split`, `sl_rise` | 0.43 ns and 26.6 mV at ss, 0.17 ns and 43.5 mV at ff | |
+| `read` precharge off to WL at 10 %, WL at 10 % to precharge on | 0.14 and 1.43 ns at ss | ss |
+| `read` high bitline's droop, neighbours reading opposite data | 83 to 102 mV | ss ff sf |
+| `disturb_flipped`, `disturb_min_diff`, 20 samples | 0, 578.9 mV | ss sf fs |
+| `disturb_sl_return` | 9.34 to 12.69 ns at ss, 10.82 to 11.27 ns at sf (open) | |
+| SEL to MKOK (`disturb.select_ns`) | 3.22 to 3.33 ns at ss (open) | ss |
+
+Separate runs of the same design: `power` 664.5 uW at tt with 128 of 128 bits (fe01fd2),
+`standby` 37.6 nA 10 us after one CE-low edge and 35.4 nA settled at tt with 64 of 64 bits
+(fe01fd2), `decode` met at tt, ss and ff with CLK rise to SEL 2.77 ns at ss (open), and
+`seq_flow` slack 0.115 and 0.113 ns (4883fd3).
+
 Every figure below is from one run of `.ci/run` on a clean clone of commit 4d79992 with an empty
 HOME, whose `make check` ran `signoff run` on `signoff/pawretain.toml` and then on
 `signoff/row.toml` with `-j 8`, unless the row says otherwise. The macro's configuration ended
