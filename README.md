@@ -79,7 +79,7 @@ in 80924d8, and its whole verdict was not seen.
 | `disturb_sl_return` | 9.34 to 12.69 ns at ss, 10.82 to 11.27 ns at sf (open) | |
 | SEL to MKOK (`disturb.select_ns`) | 3.22 to 3.33 ns at ss (open) | ss |
 
-Separate runs of the same design: `power` 664.5 uW at tt with 128 of 128 bits (fe01fd2),
+Separate runs made before the last change to `slctl`: `power` 664.5 uW at tt with 128 of 128 bits (fe01fd2),
 `standby` 37.6 nA 10 us after one CE-low edge and 35.4 nA settled at tt with 64 of 64 bits
 (fe01fd2), `decode` met at tt, ss and ff with CLK rise to SEL 2.77 ns at ss (open), and
 `seq_flow` slack 0.115 and 0.113 ns (4883fd3).
