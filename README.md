@@ -71,6 +71,8 @@ in 80924d8, and its whole verdict was not seen.
 | `leak_per_bit`, 9 to 10 us after an access | 168.2 pA (settled 168.2) | ff |
 | `idle_swon_ratio`, while another row is accessed | 8.07 | tt |
 | `rw_checker` | 512 at tt, ff, sf and fs, 152 at ss (open) | all |
+| `rw_unique`, `rw_cases` | 512, 240 | tt |
+| `sa_offset`, standard deviation of the 40 samples' offsets | 6.75 to 10.08 mV | worst ff |
 | `read_q_correct` | 16 at ff and sf, 8 at ss (open) | |
 | `read_split`, `sl_rise` | 0.43 ns and 26.6 mV at ss, 0.17 ns and 43.5 mV at ff | |
 | `read` precharge off to WL at 10 %, WL at 10 % to precharge on | 0.14 and 1.43 ns at ss | ss |
