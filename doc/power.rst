@@ -230,3 +230,6 @@ lighter MN1 and the redrawn row's shorter wires. The columns and the sense ampli
 moved, because every read's word line still stays open for the whole phase and the bitlines
 swing fully. The levers of the next attempt are the self-timed word line, the sense amplifier's
 energy and the sequencer's registers.
+
+With the rebuilt ``slctl`` (HD passed straight to MK's pull-up), the clean-clone CI run of
+ab42907 gave 674.5 uW with 128 of 128 read bits. Its breakdown was not taken out of that run.
