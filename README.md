@@ -73,6 +73,7 @@ in 80924d8, and its whole verdict was not seen.
 | `rw_checker` | 512 at tt, ff, sf and fs, 152 at ss (open) | all |
 | `rw_unique`, `rw_cases` | 512, 240 | tt |
 | `power`, `power_bits` | 674.5 uW (open), 128 bits | tt |
+| `standby` 10 us after one CE-low edge, `standby_bits` | 37.7 nA at tt, 2076 nA at ff, 64 bits at each | tt ff |
 | `decode` at ss | wrong_wl 0, overlap 0, old row's SEL low 1.88 ns, CLK rise to SEL 2.78 ns (open) | ss |
 | `sa_offset`, standard deviation of the 40 samples' offsets | 6.75 to 10.08 mV | worst ff |
 | `read_q_correct` | 16 at ff and sf, 8 at ss (open) | |
