@@ -157,9 +157,7 @@ def circuit():
              "* row decoders, their own select rails and their rows",
              "* The columns are left out to keep the bench short, so PRE_N, WREN, SAE and DW drive no load."]
     for row in range(ROWS):
-        lines.append(" ".join([f"XRD{row}"] + gen_netlists.decode_ports(row)
-                              + [f"WLEN MKOK{row} SEL{row} SELB{row} WL{row} VDD VDDS{row} VSSS{row} 0 rowdrv"]))
-        lines.append(f"XSW{row} SEL{row} SELB{row} VDDS{row} VSSS{row} VDD VSSH 0 slsw")
+        lines += gen_netlists.row_select(row, ground="0")
         lines.append(f"XRL{row} WL{row} SEL{row} MKOK{row} BLP VDDA VDD VDDS{row} VSSS{row} VSSH 0 row_load")
     return "\n".join(lines)
 

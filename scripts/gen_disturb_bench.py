@@ -90,10 +90,8 @@ def circuit(read_row, written_row):
         rails = [f"VDDS{row}", f"VSSS{row}"]
         drawn = row in (read_row, written_row)
         # an undrawn row's word gate is held shut, so MKOK is tied low
-        ready = f"MKOK{row}" if drawn else "0"
-        text.append(f"XSW{row} SEL{row} SELB{row} {' '.join(rails)} VDD VSSH 0 slsw")
-        text.append(gen_netlists.wrap(gen_netlists.decode_ports(row) + ["WLEN", ready, f"SEL{row}", f"SELB{row}",
-                                      f"WL{row}", "VDD"] + rails + ["0", "rowdrv"], f"XD{row}"))
+        decoder, switch = gen_netlists.row_select(row, ground="0", ready=None if drawn else "0", decoder="XD")
+        text += [switch, decoder]
         if drawn:
             supplies = ["VDDA", "VDD"] + rails + ["VSSH", "0"]
             text.append(gen_netlists.wrap([f"WL{row}", f"SEL{row}", f"MKOK{row}"] + bitlines

@@ -33,6 +33,15 @@ def decode_ports(row):
     return [f"PA{low}", f"PB{high}", f"NA{low}", f"NB{high}"]
 
 
+def row_select(row, ground="VSS", rail_supply="VDD", decoder_supply="VDD", ready=None, decoder="XRD"):
+    """A row's rowdrv and its own slsw, as two instance lines. ready replaces the row's MKOK."""
+    rails = [f"VDDS{row}", f"VSSS{row}"]
+    pins = decode_ports(row) + ["WLEN", ready or f"MKOK{row}", f"SEL{row}", f"SELB{row}", f"WL{row}",
+                                decoder_supply] + rails + [ground, "rowdrv"]
+    switch = f"XSW{row} SEL{row} SELB{row} {' '.join(rails)} {rail_supply} VSSH {ground} slsw"
+    return wrap(pins, f"{decoder}{row}"), switch
+
+
 def predecoded_lines():
     return [f"{group}{line}" for group in ("PA", "PB", "NA", "NB") for line in range(4)]
 
@@ -77,11 +86,7 @@ def top(name="pawretain_sram", split_supplies=False, include_dir=""):
 
     text += "* row decoders, word drivers and each row's select rails\n"
     for row in range(ROWS):
-        pins = decode_ports(row) + ["WLEN", f"MKOK{row}", f"SEL{row}", f"SELB{row}", f"WL{row}",
-                                    supply["ROWDRV"], f"VDDS{row}", f"VSSS{row}", "VSS"]
-        text += wrap(pins + ["rowdrv"], f"XRD{row}") + "\n"
-        text += (f"XSW{row} SEL{row} SELB{row} VDDS{row} VSSS{row} {supply['SLSW']} VSSH VSS "
-                 "slsw\n")
+        text += "\n".join(row_select(row, rail_supply=supply["SLSW"], decoder_supply=supply["ROWDRV"])) + "\n"
 
     text += "\n* cells and source-line drivers\n"
     pins = (bus("WL", ROWS) + bus("SEL", ROWS) + bus("MKOK", ROWS) + bus("BL", COLUMNS)

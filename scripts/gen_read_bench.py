@@ -77,12 +77,9 @@ def column_block():
         for line in range(1, 4):
             lines.append(f"VP{group}{line} P{group}{line} 0 0")
             lines.append(f"VN{group}{line} N{group}{line} VDD 0")
-    for row in rows:
-        lines.append(f"XSW{row} SEL{row} SELB{row} VDDS{row} VSSS{row} VDD VSSH 0 slsw")
-    for row in rows:
-        ports = gen_netlists.decode_ports(row) + ["WLEN", f"MKOK{row}", f"SEL{row}", f"SELB{row}", f"WL{row}",
-                                                  "VDD", f"VDDS{row}", f"VSSS{row}", "0", "rowdrv"]
-        lines.append(gen_netlists.wrap(ports, f"XRD{row}"))
+    selects = [gen_netlists.row_select(row, ground="0") for row in rows]
+    lines += [switch for _, switch in selects]
+    lines += [decoder for decoder, _ in selects]
     for row in rows:
         lines_out = [f"SL{group}" if row == 0 else f"SL{row}_{group}" for group in range(4)]
         pins = ([f"WL{row}", f"SEL{row}", f"MKOK{row}"] + gen_netlists.bus("BL", COLUMNS)
