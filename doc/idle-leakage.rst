@@ -47,8 +47,10 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/pawretain.toml idle --corner tt,ff -j 2``
-on the commit that carries this page (extracted row, schematic periphery), about 3.7 minutes
-a corner on one core each.
+on commit d06c6f2 (extracted row, schematic periphery), about 3.7 minutes a corner on one core
+each, before the last change to ``slctl``. With that change, the clean-clone CI run of ab42907
+gave a ratio of 8.11 and 4.04 pA a bit at tt, 7.30 and 168.2 pA at ff, and 8.07 at tt while
+another row is accessed.
 
 .. list-table:: Idle row, 9 to 10 us after its deselection
    :header-rows: 1
