@@ -152,6 +152,22 @@ def checks(reads, figure="correct_bits", groups=("main",)):
     return lines
 
 
+def count_loop(reads):
+    """Control lines that count Q bits equal to the expected words, from (strobe ns, word) pairs."""
+    text = ["* count Q bits equal to the expected words",
+            "compose words values " + " ".join(str(word) for _, word, *_ in reads),
+            "compose times values " + " ".join(f"{time:.10g}n" for time, *_ in reads)]
+    text += ["let correct_bits = 0", "let k = 0", "while k < length(words)", "let strobe = times[k]",
+             "foreach bit " + " ".join(str(bit) for bit in range(WORD_BITS)),
+             "meas tran level find v(q$bit) at=$&strobe",
+             "let want = floor(words[k] / 2^$bit) % 2",
+             "let correct_bits = correct_bits + ((level gt vhalf) eq want)",
+             "end", "let k = k + 1", "end",
+             'echo "correct_bits = $&correct_bits"',
+             f'echo "read_bits = {len(reads) * WORD_BITS}"']
+    return text
+
+
 def stop_ns(operations):
     return rise_ns(len(operations)) + PERIOD_NS
 

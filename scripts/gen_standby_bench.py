@@ -4,7 +4,7 @@ import argparse
 import pathlib
 
 from gen_netlists import SUPPLY_GROUPS
-from gen_rw_bench import (PERIOD_NS, WORD_BITS, Idle, Read, Write, harness, rise_ns, strobes,
+from gen_rw_bench import (PERIOD_NS, WORD_BITS, Idle, Read, Write, count_loop, harness, rise_ns, strobes,
                           unique_word)
 
 # two writes and a read, one CE-low edge, the clock stopped low, then a wake-up read of both rows
@@ -83,18 +83,8 @@ def deck():
         text.append(f'echo "pa_per_bit_{name} = $&pa_per_bit_{name}"')
     text.append("")
 
-    text.append("* count Q bits equal to the expected words")
-    text.append("compose words values " + " ".join(str(word) for _, word in reads))
-    text.append("compose times values " + " ".join(f"{time:.10g}n" for time, _ in reads))
-    text += ["let correct_bits = 0", "let k = 0", "while k < length(words)", "let strobe = times[k]",
-             "foreach bit " + " ".join(str(bit) for bit in range(WORD_BITS)),
-             "meas tran level find v(q$bit) at=$&strobe",
-             "let want = floor(words[k] / 2^$bit) % 2",
-             "let correct_bits = correct_bits + ((level gt vhalf) eq want)",
-             "end", "let k = k + 1", "end",
-             'echo "correct_bits = $&correct_bits"',
-             f'echo "read_bits = {len(reads) * WORD_BITS}"',
-             ".endc", ".end", ""]
+    text += count_loop(reads)
+    text += [".endc", ".end", ""]
     return "\n".join(text)
 
 

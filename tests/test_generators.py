@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 import gen_netlists  # noqa: E402
 import gen_read_bench as read  # noqa: E402
 import gen_rw_bench as rw  # noqa: E402
+import gen_macro_sl_bench as macro_sl  # noqa: E402
 
 
 # decode wiring
@@ -142,3 +143,22 @@ def test_power_up_states_cover_every_cell_and_latch():
     assert "v(xdut.xarr.xr0.xc0_q)=0 v(xdut.xarr.xr0.xc0_qb)={vdd}" in text
     assert "v(xdut.xarr.xr0.xc1_q)={vdd} v(xdut.xarr.xr0.xc1_qb)=0" in text
     assert text.count(".ql)=0") == 16
+
+
+# idle windows of the source-line bench
+def test_idle_window_ends_at_the_first_selection():
+    operations = [rw.Write(5, 1), rw.Write(10, 2), rw.Read(5)]
+    windows = macro_sl.idle_windows(operations)
+    assert windows[5] == pytest.approx(rw.rise_ns(0)) == pytest.approx(25.0)
+    assert windows[10] == pytest.approx(35.0)
+    assert windows[0] == windows[15] == pytest.approx(rw.stop_ns(operations)) == pytest.approx(65.0)
+
+
+def test_idle_windows_need_an_access():
+    with pytest.raises(ValueError):
+        macro_sl.idle_windows([rw.Idle(), rw.Idle()])
+
+
+def test_idle_windows_reject_rows_outside_the_array():
+    with pytest.raises(ValueError):
+        macro_sl.idle_windows([rw.Write(16, 0)])
