@@ -47,9 +47,10 @@ def predecoded_lines():
 
 
 def array():
-    ports = (bus("WL", ROWS) + bus("SEL", ROWS) + bus("MKOK", ROWS) + bus("BL", COLUMNS)
-             + bus("BLB", COLUMNS) + ["VDDA", "VDD"] + bus("VDDS", ROWS) + bus("VSSS", ROWS)
-             + ["VSSH", "VSS"])
+    # Put the supplies first: ngspice-45 leaves a node named like a .param (vdd, vssh)
+    # unconnected when it stands at position 100 or later on an instance line.
+    ports = (["VDDA", "VDD", "VSSH", "VSS"] + bus("WL", ROWS) + bus("SEL", ROWS) + bus("MKOK", ROWS)
+             + bus("BL", COLUMNS) + bus("BLB", COLUMNS) + bus("VDDS", ROWS) + bus("VSSS", ROWS))
     text = HEADER.format(title="16-row array")
     text += ".include row.sp\n"
     text += wrap(ports, ".subckt array") + "\n"
@@ -89,9 +90,8 @@ def top(name="pawretain_sram", split_supplies=False, include_dir=""):
         text += "\n".join(row_select(row, rail_supply=supply["SLSW"], decoder_supply=supply["ROWDRV"])) + "\n"
 
     text += "\n* cells and source-line drivers\n"
-    pins = (bus("WL", ROWS) + bus("SEL", ROWS) + bus("MKOK", ROWS) + bus("BL", COLUMNS)
-            + bus("BLB", COLUMNS) + ["VDDA", supply["ROW"]] + bus("VDDS", ROWS) + bus("VSSS", ROWS)
-            + ["VSSH", "VSS"])
+    pins = (["VDDA", supply["ROW"], "VSSH", "VSS"] + bus("WL", ROWS) + bus("SEL", ROWS) + bus("MKOK", ROWS)
+            + bus("BL", COLUMNS) + bus("BLB", COLUMNS) + bus("VDDS", ROWS) + bus("VSSS", ROWS))
     text += wrap(pins + ["array"], "XARR") + "\n"
 
     text += "\n* columns\n"
@@ -102,6 +102,35 @@ def top(name="pawretain_sram", split_supplies=False, include_dir=""):
                  f"{supply['SA']} VSS sa\n")
     text += f".ends {name}\n"
     return text
+
+
+# parameters of every sign-off corner, besides those a deck sets itself
+CORNER_PARAMETERS = {"vdd", "vssh"}
+LAST_SAFE_POSITION = 99
+
+
+def late_parameter_nodes(text, parameters=CORNER_PARAMETERS):
+    """(line number, node, position) of every node named like a parameter that stands past
+    LAST_SAFE_POSITION on an instance or subcircuit line, which ngspice-45 would leave unconnected."""
+    names = {name.lower() for name in parameters}
+    statements = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and statements:
+            statements[-1][1].extend(line[1:].split())
+        elif line.strip() and not line.startswith("*"):
+            statements.append((number, line.split()))
+    for _, words in statements:
+        if words[0].lower() in (".param", ".csparam"):
+            names.update(word.split("=")[0].lower() for word in words[1:] if "=" in word)
+    found = []
+    for number, words in statements:
+        if not (words[0][0] in "xX" or words[0].lower() == ".subckt"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word][:-1] if words[0][0] in "xX" else words[2:]
+        for position, node in enumerate(nodes, 1):
+            if position > LAST_SAFE_POSITION and node.lower() in names:
+                found.append((number, node, position))
+    return found
 
 
 def main():
@@ -115,6 +144,9 @@ def main():
                                                                 include_dir="../ip/"),
     }
     for path, text in outputs.items():
+        late = late_parameter_nodes(text)
+        if late:
+            raise SystemExit(f"{path}: parameter-named nodes past position {LAST_SAFE_POSITION}: {late}")
         path.write_text(text)
         print(f"wrote {path}")
 

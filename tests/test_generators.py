@@ -145,6 +145,45 @@ def test_power_up_states_cover_every_cell_and_latch():
     assert text.count(".ql)=0") == 16
 
 
+# nodes that ngspice-45 would leave unconnected
+def instance(nodes, name="X1", cell="block"):
+    return gen_netlists.wrap(nodes + [cell], name)
+
+
+def test_parameter_node_at_position_100_is_found():
+    nodes = [f"N{index}" for index in range(1, 100)] + ["VSSH"]
+    assert gen_netlists.late_parameter_nodes(instance(nodes)) == [(1, "VSSH", 100)]
+
+
+def test_parameter_node_at_position_99_passes():
+    nodes = [f"N{index}" for index in range(1, 99)] + ["VSSH", "N100", "N101"]
+    assert gen_netlists.late_parameter_nodes(instance(nodes)) == []
+
+
+def test_deck_parameters_and_subcircuit_ports_count_too():
+    nodes = [f"N{index}" for index in range(1, 101)] + ["vbias"]
+    text = ".param vbias=0.3\n" + gen_netlists.wrap(nodes, ".subckt block") + "\n.ends block\n"
+    assert gen_netlists.late_parameter_nodes(text) == [(2, "vbias", 101)]
+
+
+def test_instance_parameters_are_not_nodes():
+    nodes = [f"N{index}" for index in range(1, 99)] + ["VDD"]
+    text = gen_netlists.wrap(nodes + ["block", "w=1u", "l=2u"], "X1")
+    assert gen_netlists.late_parameter_nodes(text) == []
+
+
+def test_committed_netlists_and_benches_carry_no_late_parameter_node():
+    root = pathlib.Path(__file__).resolve().parent.parent
+    decks = sorted(root.glob("ip/*.sp")) + sorted(root.glob("benches/*.sp"))
+    assert len(decks) > 20
+    assert {deck.name: gen_netlists.late_parameter_nodes(deck.read_text()) for deck in decks
+            if gen_netlists.late_parameter_nodes(deck.read_text())} == {}
+
+
+def test_array_takes_its_supplies_first():
+    assert gen_netlists.array().splitlines()[2].split()[2:6] == ["VDDA", "VDD", "VSSH", "VSS"]
+
+
 # idle windows of the source-line bench
 def test_idle_window_ends_at_the_first_selection():
     operations = [rw.Write(5, 1), rw.Write(10, 2), rw.Read(5)]
