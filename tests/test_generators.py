@@ -201,3 +201,11 @@ def test_idle_windows_need_an_access():
 def test_idle_windows_reject_rows_outside_the_array():
     with pytest.raises(ValueError):
         macro_sl.idle_windows([rw.Write(16, 0)])
+
+
+def test_read_back_benches_take_q_just_before_the_next_rise():
+    operations = [rw.Write(3, 0x8001), rw.Read(3)]
+    text = rw.deck("title", operations)
+    index = round((rw.rise_ns(3) - 0.5) * 1000 / rw.STEP_PS)
+    assert f"v(q0)[{index}] gt vhalf" in text and f"v(q1)[{index}] lt vhalf" in text
+    assert rw.strobes(operations, rw.LATE_STROBE_NS)[0][0] == pytest.approx(54.5)
