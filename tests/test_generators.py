@@ -186,11 +186,11 @@ def test_array_takes_its_supplies_first():
 
 # idle windows of the source-line bench
 def test_idle_window_ends_at_the_first_selection():
-    operations = [rw.Write(5, 1), rw.Write(10, 2), rw.Read(5)]
+    operations = [rw.Idle(), rw.Write(5, 1), rw.Write(10, 2), rw.Read(5)]
     windows = macro_sl.idle_windows(operations)
-    assert windows[5] == pytest.approx(rw.rise_ns(0)) == pytest.approx(25.0)
-    assert windows[10] == pytest.approx(35.0)
-    assert windows[0] == windows[15] == pytest.approx(rw.stop_ns(operations)) == pytest.approx(65.0)
+    assert windows[5] == pytest.approx(rw.rise_ns(1)) == pytest.approx(35.0)
+    assert windows[10] == pytest.approx(45.0)
+    assert windows[0] == windows[15] == pytest.approx(rw.stop_ns(operations)) == pytest.approx(75.0)
 
 
 def test_idle_windows_need_an_access():
@@ -200,7 +200,7 @@ def test_idle_windows_need_an_access():
 
 def test_idle_windows_reject_rows_outside_the_array():
     with pytest.raises(ValueError):
-        macro_sl.idle_windows([rw.Write(16, 0)])
+        macro_sl.idle_windows([rw.Idle(), rw.Write(16, 0)])
 
 
 def test_read_back_benches_take_q_just_before_the_next_rise():
