@@ -18,6 +18,9 @@ WORD_BITS = 16
 ADDRESS_BITS = 4
 STEP_PS = 50
 MAX_STEP_NS = 2
+# With VSSH wired, power at tt stopped at 256.6 ns with 'timestep too small' at a 2 ns and a
+# 1.5 ns maximum step and ran through at 1 ns (note "Timestep too small after a failed Newton attempt")
+POWER_MAX_STEP_NS = 1
 # KLU and the classic reltol take a whole-macro run from about an hour to about half that
 MACRO_OPTIONS = ".options klu reltol=1e-3"
 
@@ -295,7 +298,7 @@ def power_deck(operation_lists=None, title="power: alternating reads and writes 
     supplies = [f"VVDD_{group}" for group in groups] + ["VVDDA", "VVSSH"]
     text.append("save " + " ".join(f"v(q{bit})" for bit in range(WORD_BITS)) + " "
                 + " ".join(f"i({source.lower()})" for source in supplies))
-    text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n 0 {MAX_STEP_NS}n")
+    text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n 0 {POWER_MAX_STEP_NS}n")
     names = [group.lower() for group in groups] + ["cells", "vssh"]
     for name, source in zip(names, supplies):
         text.append(f"meas tran i_{name} avg i({source.lower()}) from={start:g}n to={stop:g}n")
