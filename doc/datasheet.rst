@@ -35,18 +35,19 @@ row's budget, and it would need the negative rail that the macro avoids.
 
 The price is drive. At ss, 1.08 V, 0 C with VDD on the gate, the hv device carries 23.4 uA/um at
 L = 0.45 um against 202 uA/um for the lv device at L = 0.13 um (``tables/gmid_*_nmos.csv``). MN1 is
-therefore 32 um wide, so that four cells read at once raise SL by less than 30 mV, and a row's
-four MN1 gates hold 57.6 um2 of thick oxide. Raising MK takes 234 fC at tt (182 fC at ss, 294 fC
-at ff) from the select rail, plus about 66 fC for MK's extracted wiring. These charges come from
-``benches/mk_charge.sp`` (``make energy``, schematic ``sldrv``), and the wiring from the
-extracted row. Every access that selects a new row pays this charge, which is about 28 uW at
-100 MHz and 1.2 V.
+therefore 28 um wide, so that four cells read at once raise SL by less than 30 mV, and a row's
+four MN1 gates hold 50.4 um2 of thick oxide. Raising MK takes 205.7 fC at tt (159.8 fC at ss,
+258.1 fC at ff) from the select rail, plus about 62 fC for MK's 51.3 fF of extracted wiring.
+The gate charges come from ``benches/mk_charge.sp`` (``signoff sim signoff/sim/sim.toml
+mk_charge --corner ss,tt,ff`` on e314685, schematic ``sldrv``), and the wiring from the
+extraction in the note "Drawn row". Every access that selects a new row pays this charge, which
+is about 25 uW at 100 MHz and 1.2 V.
 
 .. figure:: row-layout.png
    :width: 100%
 
    The drawn row, 16 cells, four source-line drivers and ``slctl`` at the right end. The row is
-   140.26 x 16.59 um (``layout/row.py``, drawn under the kit's logic rules).
+   135.66 x 16.58 um (``layout/row.py``, drawn under the kit's logic rules).
 
 The macro is made of these blocks:
 
@@ -167,14 +168,21 @@ seven times (23 ps). Setup is the least offset at which every register of the gr
 new level within 10 % of its delay with the input settled 1.5 ns early. Hold is the least time
 after the edge at which every register still keeps its old level within 10 % of the rail. A
 negative figure means that the input may change that long after the edge (setup) or before it
-(hold). Clock-to-Q comes from ``benches/demo.sp``, CLK at half supply to the last changing Q
-bit at half supply, over three reads of words that differ from the previous read in eight bits.
-All are schematic figures, with the extracted row in ``demo``, made by ``make timing`` (runs of
-2026-12-25 on 4d79992's benches, ``signoff sim signoff/sim/sim.toml seq_setup seq_hold demo
---corner ss,tt,ff``). The figures are the passing end of the last interval, so each is within
+(hold). Setup and hold are schematic figures from ``make timing`` on 4d79992's benches
+(``signoff sim signoff/sim/sim.toml seq_setup seq_hold --corner ss,tt,ff``). They were measured
+on the sequencer as it was before the address was predecoded, and they have not been run on the
+current sequencer. The figures are the passing end of the last interval, so each is within
 23 ps above the true value. D is registered later than the other inputs, because its registers
 are clocked through a clock gate (CLK and the latched CE and WE), so its window lies after the
 edge.
+
+Clock-to-Q comes from ``benches/demo.sp`` on the current design (``signoff sim
+signoff/sim/sim.toml demo --corner ss,tt,ff`` on e314685, schematic periphery, extracted row).
+It is taken from CLK at half supply to the last changing Q bit at half supply, over three reads
+of words that differ from the previous read in eight bits, with CLK from a kit buf_8 and each Q
+loaded by a kit inverter. Most of it is the read's own timing after the edge. The word line
+closes about 2.5 ns after the edge at ss, SAE waits for the replica word line to fall, and Q
+follows the sense amplifier's latch.
 
 .. list-table::
    :header-rows: 1
@@ -220,9 +228,9 @@ edge.
      - 0.14 ns
      - 0.12 ns
    * - clock to Q, t_CQ
+     - 4.56 ns
      - 2.49 ns
-     - 1.20 ns
-     - 0.80 ns
+     - 1.71 ns
 
 Operating conditions
 --------------------
@@ -258,11 +266,14 @@ Power and energy
 ----------------
 
 Each access takes its energy mostly from the periphery. The figures below come from
-``benches/energy_read.sp`` and ``benches/energy_write.sp`` (``make energy``, run of 2026-12-25
-at tt, 1.2 V, 25 C, extracted row), which run the whole macro at 100 MHz with an access every
-cycle, each to a new row with a new word, and split the supply current by block group. The
-energy an access is the average power over 16 cycles times the 10 ns period. Every word read
-back was correct (256 of 256 bits in the read run, 64 of 64 in the write run's reads).
+``benches/energy_read.sp`` and ``benches/energy_write.sp`` (``signoff sim signoff/sim/sim.toml
+energy_read energy_write --corner tt`` on 302457f, 1.2 V, 25 C, extracted row), which run the
+whole macro at 100 MHz with an access every cycle and split the supply current by block group.
+The read run writes rows 0, 2 to 14 with words of their own and then reads them in turn twice.
+The write run writes a new word to each of the 16 rows. CLK comes from a kit buf_8 and each Q
+drives a kit inverter. The energy an access is the average power over the 16 accesses times the
+10 ns period. Every word read back was correct (256 of 256 bits in the read run, 64 of 64 in
+the write run's reads).
 
 .. list-table::
    :header-rows: 1
@@ -271,37 +282,39 @@ back was correct (256 of 256 bits in the read run, 64 of 64 in the write run's r
      - read, pJ
      - write, pJ
    * - sequencer (``seq``)
-     - 1.03
+     - 1.17
      - 2.43
    * - bitline precharge and write drivers (``colpre``)
-     - 1.39
-     - 2.21
+     - 1.88
+     - 1.96
    * - sense amplifiers and Q (``sa``)
-     - 2.18
+     - 2.31
      - 0.00
    * - select rails through ``slsw`` (VDDS)
-     - 0.89
-     - 0.87
+     - 0.83
+     - 0.83
    * - row control (``slctl``, VDD of the 16 rows)
-     - 0.66
-     - 0.66
+     - 0.62
+     - 0.62
    * - decoders and word drivers (``rowdrv``)
-     - 0.05
-     - 0.05
+     - 0.38
+     - 0.38
    * - cells (VDDA)
+     - 0.00
      - 0.02
-     - 0.05
    * - VSSH
      - 0.07
      - 0.07
    * - total
-     - 6.29
-     - 6.34
+     - 7.26
+     - 6.31
 
-At 100 MHz these are 629 uW for reads and 634 uW for writes. The specification limits the
+At 100 MHz these are 726 uW for reads and 631 uW for writes. The specification limits the
 average power of alternating reads and writes at tt to 320 uW, and the macro misses it (see
-Status). Of the select-rail energy, 0.23 pJ is the charge of the new row's four MN1 gates
-(234 fC from 1.2 V, ``benches/mk_charge.sp`` in the same run).
+Status). Of the select-rail energy, 0.25 pJ is the charge of the new row's four MN1 gates
+(205.7 fC from 1.2 V, ``benches/mk_charge.sp`` on e314685). In the read run VDDA took in
+0.24 uW on average and the sense amplifiers' supply took in 0.19 uW in the write run, so both show
+as 0.00.
 
 Idle and standby current
 ------------------------
@@ -341,11 +354,12 @@ over, VDDS rises to 1.22 V at tt and 1.35 V at ff and VSSS falls to -84 mV at tt
 
 .. image:: idle-ratio.png
 
-Whole-macro standby comes from the ``standby`` bench. It writes two rows with different words
-and reads one of them, holds CE low for one CLK rise and stops the clock low for 200 us, then restarts
-the clock and reads both rows, with each block group on its own supply. The current is averaged
-from 9 to 10 us into standby (early) and over its last 20 us (settled). Every bit read,
-and Q held through standby, was correct at both corners (64 of 64 bits).
+Whole-macro standby comes from the ``standby`` bench (``signoff sim signoff/sim/sim.toml standby
+--corner tt,ff`` on e314685, extracted row). It writes two rows with different words and reads
+one of them, holds CE low for one CLK rise and stops the clock low for 200 us, then restarts the
+clock and reads both rows, with each block group on its own supply. The current is averaged from
+9 to 10 us into standby (early) and over its last 20 us (settled). Every bit read, and Q held
+through standby, was correct at both corners (64 of 64 bits).
 
 .. list-table::
    :header-rows: 1
@@ -354,11 +368,11 @@ and Q held through standby, was correct at both corners (64 of 64 bits).
      - tt, nA
      - ff, nA
    * - sequencer (``seq``)
-     - 22.46
-     - 1392.2
+     - 22.53
+     - 1378.8
    * - sense amplifiers and Q (``sa``)
-     - 6.07
-     - 367.7
+     - 6.12
+     - 358.2
    * - bitline precharge and write drivers (``colpre``)
      - 5.09
      - 288.9
@@ -366,29 +380,29 @@ and Q held through standby, was correct at both corners (64 of 64 bits).
      - 0.71
      - 27.95
    * - VSSH
-     - 0.70
-     - 15.78
+     - 0.75
+     - 21.82
    * - row control (``slctl``, VDD of the 16 rows)
-     - 0.30
-     - 4.21
+     - 0.20
+     - 6.61
    * - decoders and word drivers (``rowdrv``)
-     - 0.04
-     - 0.60
+     - 0.07
+     - 1.13
    * - select rails through ``slsw``
-     - 0.005
-     - 0.54
+     - 0.03
+     - 7.13
    * - total, settled
-     - 34.66
-     - 2082.1
+     - 34.73
+     - 2068.7
    * - total, early
-     - 35.68
-     - 2085.1
+     - 34.46
+     - 2068.7
    * - total a bit, settled
-     - 135.4 pA
-     - 8133 pA
+     - 135.7 pA
+     - 8081 pA
 
 The specification compares the whole macro's standby current a bit at tt with 10 pA, the kit's
-own 256x16 macro's leakage a bit at its typical corner, as a stretch goal. At 135.4 pA a
+own 256x16 macro's leakage a bit at its typical corner, as a stretch goal. At 135.7 pA a
 bit the macro misses it, because the sequencer, the sense amplifiers and the column periphery
 stay powered in standby. A periphery power-down mode is not part of this design.
 
@@ -463,10 +477,10 @@ Liberty model, because it is judged by its own transistor benches and the Python
 Status
 ------
 
-The CI run ended ``SIGNOFF OPEN`` for the macro and ``SIGNOFF PASS`` for the drawn row. Only
-``SIGNOFF PASS`` is a sign-off, so the macro is not signed off. Every planted fault was caught
-(five in the macro's configuration, one in the row's). These rows of the specification are
-missed, with their figures in the CI run:
+The macro is not signed off. Its configuration ends ``SIGNOFF OPEN``, because the rows below
+are missed and listed as open in ``signoff/pending``, and only ``SIGNOFF PASS`` is a sign-off.
+The drawn row's configuration ends ``SIGNOFF PASS``. The figures come from the runs that the
+README's results name (extracted row).
 
 .. list-table::
    :header-rows: 1
@@ -476,26 +490,34 @@ missed, with their figures in the CI run:
      - figure
    * - ``power``, alternating reads and writes at tt
      - at most 320 uW
-     - 652.6 uW
-   * - ``idle_swon_ratio``, an idle row's ratio while another row is accessed, tt
-     - at least 8
-     - 1.12
-   * - ``disturb_sl_return``, deselection to SL back within 10 mV of VSSH
+     - 679.5 uW
+   * - ``read_q_correct``, Q of the ``read`` bench 4.5 ns after the edge that ends the read
+     - 16 bits
+     - 8 at ss
+   * - ``disturb_sl_return``, deselection to SL back within 10 mV of VSSH, 20 samples
      - at most 10 ns
-     - 15.0 ns at ss
+     - 12.69 ns at ss, 11.27 ns at sf
+   * - ``decode_sel_rise``, CLK rise to the new row's SEL at half VDD, ss
+     - at most 0.8 ns
+     - 2.77 ns
+   * - ``decode_vsss_on``, SEL at half VDD to VSSS at 10 % of VDD, ss
+     - at most 0.3 ns
+     - 0.76 ns
    * - ``leak_ratio_stretch`` (stretch)
      - at least 20
-     - 8.08
+     - 8.11
    * - ``standby_stretch`` (stretch), whole-macro standby a bit at tt
      - at most 10 pA
-     - 135.4 pA
+     - 135.7 pA
 
-The power is twice its limit because a read's word line stays open until the next CLK rise, so
-its bitlines swing far and precharge restores them, and because the sequencer and the sense
-amplifiers draw more than planned. A self-timed word line that closes once the split has
-developed was tried and set aside, because whole-macro runs with it stopped in the simulator.
-While another row is accessed, the select rails are on for every row, so an unselected row
-leaks at full strength. At ss a deselected row's source line takes 15 ns to return to VSSH,
-because MK lingers near MN1's threshold and holds up HD's pull-up. Every read and write of the
-whole-macro benches was still correct at every corner. The README's open items and
-``signoff/pending`` keep the full list.
+The checkerboard and its inverse read back 512 of 512 bits at every corner, with Q taken 0.5 ns
+before the CLK rise after the one that ends each read, as the interface above allows. The
+``read`` bench takes Q 4.5 ns after that edge, before t_CQ at ss (4.56 ns), so it counts half of
+a changing word as wrong there. The power is twice its limit because a read's word line stays open
+until the next CLK rise, so its bitlines swing far and precharge restores them, and because the
+sequencer and the sense amplifiers draw more than planned. A self-timed word line that closes
+once the split has developed was tried and set aside, because whole-macro runs with it stopped
+in the simulator. At ss the select chain is slower than its budget, and a deselected row's
+source line takes up to 12.7 ns to return to VSSH, because the next precharge kicks it through
+the bitlines while MN2 restores it. The README's open items and ``signoff/pending`` keep the full
+list.

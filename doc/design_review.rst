@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
 worst corner and recomputing its budgets. A second review of the plan added cases R-1 to R-3. After the first circuit had been simulated,
 the findings RV-1 to RV-8 came from its runs, a review of the revised cycle added RC-1 to RC-5, and the
 first whole-macro standby runs added RC-6. Runs of the drawn row's extraction added RV-9 to RV-15,
-and a review of the revision that followed added RP-1 to RP-5.
+and a review of the revision that followed added RP-1 to RP-5. Whole-macro runs that look at
+the idle rows' source lines and at Q's timing added RS-1 and RS-2.
 Each row gives the failing case, its severity, the fix in this design and the test or run that
 covers it.
 
@@ -276,3 +277,15 @@ covers it.
      - medium
      - Reads and writes are to take pulses of their own from the replica. Not built yet.
      - listed as open (``self_timed_word_line``)
+   * - RS-1
+     - ngspice left VSSH unconnected at position 115 of the array's instance line, so idle rows
+       floated in every whole-macro run.
+     - high
+     - Supplies first on the array's ports, and the generator refuses a late parameter-named node.
+     - ``macro_sl`` (``macro_sl_idle``); unit test
+   * - RS-2
+     - The read-back benches took Q before t_CQ at ss, and the datasheet's t_CQ and energy came from
+       an earlier design.
+     - medium
+     - Q is taken just before the next rise, and t_CQ and energy are rerun.
+     - ``rw_checker`` at ss; ``demo``, ``energy_read``, ``energy_write``

@@ -49,7 +49,7 @@ standby current for a user of the macro.
 | `replica` | `ip/replica.sp` | copy of the word gate and driver on a word line loaded like a row's; WLOFF while WLEN is low and that line is low |
 | `seq` | `rtl/pawretain_seq.sv`, generated `ip/seq.sp` | input registers, address predecode, phases, read-pending register, DW latches |
 | `array`, `pawretain_sram` | generated `ip/array.sp`, `ip/pawretain_sram.sp` | 16 rows; the whole macro |
-| drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 140.26 x 16.59 um |
+| drawn row | `layout/row.py`, GDS built into `build/gds/row.gds` | the row under the kit's logic rules, 135.66 x 16.58 um |
 
 The macro's ports are CLK, RST_N, CE, WE, A0 to A3, D0 to D15, Q0 to Q15, VDD (periphery),
 VDDA (cells), VSS and VSSH. VDD and VDDA are joined outside the macro and kept apart so that
@@ -57,23 +57,38 @@ benches can measure each.
 
 ## Results
 
-The design has changed since the run that the table below comes from: each row now has its own
-select rails with idle clamps, the address is predecoded, SAE and precharge wait for a replica
-word line, `slctl` passes HD straight to MK's pull-up, MN1 is 28 um and the row is redrawn with
-its bitlines inside the cells. A clean-clone `.ci/run` of ab42907, which holds all of this, gave
-these figures before the session ended (extracted row, schematic periphery). Its model bench
-still read the previous `idle` deck and its pull-down fault the previous cell drawing, both fixed
-in 80924d8, and its whole verdict was not seen.
+The whole-macro benches were run again after the array's VSSH port was moved to the front of
+its instance line, where ngspice connects it (note "VSSH left unconnected on the array's instance
+line"). Each was run on its own at its corners from a clean work tree of e314685 (11328eb for
+`macro_sl`, 302457f for `power`) with `signoff sim signoff/sim/sim.toml BENCH --corner CORNER`,
+eight runs at a time on 8 cores (extracted row, schematic periphery):
+
+| row | result | corner |
+|---|---|---|
+| `macro_sl_idle` (own row): idle rows' source lines from VSSH at the end of each cycle | 0.52 mV against at most 20 mV (largest kick 32.4 mV), 32 of 32 bits read | tt |
+| `rw_checker` | 512 at each corner | tt ss ff sf fs |
+| `rw_unique`, `rw_cases` | 512, 240 | tt |
+| `power`, `power_bits` (302457f, 1 ns maximum step) | 679.5 uW (open), 128 bits | tt |
+| `standby` 10 us after one CE-low edge and settled, `standby_bits` | 34.5 and 34.7 nA at tt, 2069 nA at ff, 64 bits at each | tt ff |
+| `standby_stretch` | 135.7 pA a bit | tt |
+
+`rw_checker` and `rw_unique` take Q 0.5 ns before the CLK rise after the one that ends a read,
+because the datasheet's interface holds Q from t_CQ after that rise until the next read. The
+datasheet's clock-to-Q, energy and standby figures come from the same runs.
+
+The other figures of the current design come from a clean-clone `.ci/run` of ab42907, which held
+each row's own select rails with idle clamps, the predecoded address, SAE and precharge waiting
+for a replica word line, the rebuilt `slctl`, MN1 at 28 um and the redrawn row. Its figures were
+seen before that session ended (extracted row, schematic periphery). Its model bench still read
+the previous `idle` deck and its pull-down fault the previous cell drawing, both fixed in 80924d8,
+and its whole verdict was not seen. Its idle rows' VSSH was not connected in the whole-macro
+benches, which none of the rows below comes from.
 
 | row | result | corner |
 |---|---|---|
 | `leak_ratio`, 9 to 10 us after an access | 8.11 (settled 8.12) | tt |
 | `leak_per_bit`, 9 to 10 us after an access | 168.2 pA (settled 168.2) | ff |
 | `idle_swon_ratio`, while another row is accessed | 8.07 | tt |
-| `rw_checker` | 512 at tt, ff, sf and fs, 152 at ss (open) | all |
-| `rw_unique`, `rw_cases` | 512, 240 | tt |
-| `power`, `power_bits` | 674.5 uW (open), 128 bits | tt |
-| `standby` 10 us after one CE-low edge, `standby_bits` | 37.7 nA at tt, 2076 nA at ff, 64 bits at each | tt ff |
 | `decode` at ss | wrong_wl 0, overlap 0, old row's SEL low 1.88 ns, CLK rise to SEL 2.78 ns (open) | ss |
 | `sa_offset`, standard deviation of the 40 samples' offsets | 6.75 to 10.08 mV | worst ff |
 | `read_q_correct` | 16 at ff and sf, 8 at ss (open) | |
@@ -84,10 +99,8 @@ in 80924d8, and its whole verdict was not seen.
 | `disturb_sl_return` | 9.34 to 12.69 ns at ss, 10.82 to 11.27 ns at sf (open) | |
 | SEL to MKOK (`disturb.select_ns`) | 3.22 to 3.33 ns at ss (open) | ss |
 
-Separate runs made before the last change to `slctl`: `power` 664.5 uW at tt with 128 of 128 bits (fe01fd2),
-`standby` 37.6 nA 10 us after one CE-low edge and 35.4 nA settled at tt with 64 of 64 bits
-(fe01fd2), `decode` met at tt, ss and ff with CLK rise to SEL 2.77 ns at ss (open), and
-`seq_flow` slack 0.115 and 0.113 ns (4883fd3).
+Separate runs made before the last change to `slctl`: `decode` met at tt, ss and ff with CLK
+rise to SEL 2.77 ns at ss (open), and `seq_flow` slack 0.115 and 0.113 ns (4883fd3).
 
 Every figure below is from one run of `.ci/run` on a clean clone of commit 4d79992 with an empty
 HOME, whose `make check` ran `signoff run` on `signoff/pawretain.toml` and then on
@@ -287,7 +300,7 @@ ones, runs the unit tests, measures the rules on the drawn row and then `make ch
 
 `layout/row.py` draws the row under the kit's logic rules from the sizes in `ip/`, with gdstk:
 16 cells mirrored in pairs at a 2.9 um pitch, each `sldrv` after its group of four, `slctl` at
-the row end. The row is 140.26 x 16.59 um and its extraction carries 401.9 fF of wiring, 28.0 fF of
+the row end. The row is 135.66 x 16.58 um (`make layout`) and its extraction carries 401.9 fF of wiring, 28.0 fF of
 it on WL, 51.3 fF on MK and 41.6 fF on HD. A bitline couples 0.115 fF a row to another column's
 bitline, against 2.51 to 2.63 fF in all. The note "Drawn row" in `doc/` gives the row's
 dimensions and loads against the previous drawing. `signoff/row.toml` holds its DRC, LVS, extraction and
@@ -327,11 +340,21 @@ note "Run time of the whole-macro benches".
 | `seq_flow` (synthesis to routed layout on two cores) | 1.2 min | 1 | 2.5 | 5 |
 | `seq_bench` (Icarus), and 1 for its fault | 2 s | 2 | 0.1 | 2 |
 | `signoff/row.toml` (DRC, LVS, extraction, `row_idle`) | about 1 min | 1 | about 2 | 10 |
+| `macro_sl` (95 ns of the whole macro, timed on 11328eb) | 9.9 min | 1 | 9.9 | 30 |
 
-Outside CI, `make timing` takes about 15 core-minutes a corner for setup, 24 for hold and a few
-for the demo, on three cores, and `make energy` about 25 core-minutes on three cores.
+The table is of 4d79992's design. On e314685, with each row's own select rails, the predecoded
+address and the wired VSSH, the whole-macro runs of the README's results, eight or nine at a time
+on 8 cores, took longer: `rw_checker` 59 to 66 minutes a corner, `rw_unique` 88 minutes,
+`standby` 10 to 13 minutes and `macro_sl` 10 minutes, about 8 of them in the operating point.
+`power`, `energy_read` and `energy_write` took 30, 29 and 33 minutes with a 1 ns maximum step,
+three at a time.
 
-The whole-macro benches and `decode` use KLU, reltol 1e-3 and a 2 ns (`decode` 1 ns) maximum step, and save only
+Outside CI, `make timing` takes about 15 core-minutes a corner for setup and 24 for hold (timed
+on 4d79992) and 11 to 14 for the demo (e314685), on three cores, and `make energy` about 62
+core-minutes on three cores (302457f).
+
+The whole-macro benches and `decode` use KLU, reltol 1e-3 and a 2 ns maximum step (`decode`,
+`power`, `energy_read` and `energy_write` 1 ns), and save only
 the outputs that they strobe. The note "Run time of the whole-macro benches" in `doc/` gives each
 setting that was tried, and the runs that stopped with 'timestep too small'.
 
@@ -342,7 +365,10 @@ items. Every part of the specification is built: the circuits, the drawn row, th
 sequencer's bench, reset test and flow, the planted faults and the datasheet
 (`doc/datasheet.rst`). Every bench that holds the row simulates its extraction, and `slctl` is
 resized for the extracted loads, but at ss the select timing and the source line's return after
-deselection still miss (`doc/failure-extracted-row-timing.rst`). The self-timed word line of
+deselection still miss (`doc/failure-extracted-row-timing.rst`). At ss the `read` bench also
+counts half of a changing word as wrong, because it takes Q 4.5 ns after the edge, before t_CQ
+(4.56 ns), while `rw_checker` takes Q as the datasheet's interface allows and reads every bit.
+The self-timed word line of
 `doc/power.rst` (attempts 2 and 3, 448.0 uW) is set aside, because whole-macro runs with it
 stopped at ss with 'timestep too small', and with it the fix for precharge meeting an open word
 line. Those stops, and the ones met with a looser reltol, come from ngspice retrying a failed
