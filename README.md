@@ -162,7 +162,7 @@ same run:
 | cell pull-down sources on VSS (circuit and layout) | `signoff/pawretain.toml` | `leak_ratio` | 0.97 at tt |
 | cell pull-ups at 0.13 um (circuit and layout; moves the model's row figure) | `signoff/pawretain.toml` | `leak_per_bit` | 628.1 pA at ff |
 | source-line capacitor tied to VSS (circuit) | `signoff/pawretain.toml` | `disturb_sl_peak` | 66.2 to 101.7 mV |
-| NAND4 input on the wrong address line (circuit) | `signoff/pawretain.toml` | `decode_wrong_wl_tt` | 54 word lines at tt |
+| SEL's decode input on its own bit's complement line (circuit) | `signoff/pawretain.toml` | `disturb_hd_return` | no value at any corner, because SEL never rises and `disturb` finds no select edge (`signoff sim` on a patched copy of 0083d18); `decode` at tt counted 54 wrong word lines with it |
 | SAE gated with the low phase of CLK (logic) | `signoff/pawretain.toml` | `seq_bench` | 11514 failures |
 | one group's source-line strap across its driver (layout) | `signoff/row.toml` | LVS | SL0 shorted to SL1, SL2 and SL3 |
 
@@ -347,7 +347,12 @@ address and the wired VSSH, the whole-macro runs of the README's results, eight 
 on 8 cores, took longer: `rw_checker` 59 to 66 minutes a corner, `rw_unique` 88 minutes,
 `standby` 10 to 13 minutes and `macro_sl` 10 minutes, about 8 of them in the operating point.
 `power`, `energy_read` and `energy_write` took 30, 29 and 33 minutes with a 1 ns maximum step,
-three at a time.
+three at a time. In the clean-clone `.ci/run` of 0083d18 on the same machine, sign-off began 2 minutes in,
+`decode` at tt, ff, sf and fs only began 90 minutes in, behind the `disturb` samples, and the
+benches ended about 121 minutes in, before the faults, so that run overran CI's 120-minute stop.
+To shorten the tail, the decoder fault is judged by `disturb` (about a minute a corner) instead of
+`decode` at tt, and the configuration lists the rows of `decode`, `standby` and `macro_sl` before
+the many short `disturb` samples, because signoff starts the runs in the order of the rows.
 
 Outside CI, `make timing` takes about 15 core-minutes a corner for setup and 24 for hold (timed
 on 4d79992) and 11 to 14 for the demo (e314685), on three cores, and `make energy` about 62
