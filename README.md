@@ -326,14 +326,14 @@ note "Run time of the whole-macro benches".
 
 | bench | one run | runs | core-minutes | `minutes` |
 |---|---|---|---|---|
-| `rw_unique` (965 ns of the whole macro) | 43.9 min | 1 | 43.9 | 90 |
-| `rw_checker` (675 ns) | 29.0 to 31.9 min | 5 | 152.2 | 90 |
-| `decode` (725 ns of the sequencer and 16 decoders) | 14.0 to 15.5 min | 5, and 1 for its fault | 73.6, and 12.6 | 30 |
-| `power` (285 ns) | 14.2 min | 1 | 14.2 | 30 |
-| `read` | 5.0 to 5.8 min | 5 | 26.6 | 30 |
+| `rw_unique` (965 ns of the whole macro) | 43.9 min | 1 | 43.9 | 150 |
+| `rw_checker` (675 ns) | 29.0 to 31.9 min | 5 | 152.2 | 120 |
+| `decode` (725 ns of the sequencer and 16 decoders) | 14.0 to 15.5 min | 5, and 1 for its fault | 73.6, and 12.6 | 60 |
+| `power` (285 ns) | 14.2 min | 1 | 14.2 | 60 |
+| `read` | 5.0 to 5.8 min | 5 | 26.6 | 60 |
 | `standby` (200 us of the whole macro, CE low and the clock stopped) | 5.1 to 6.2 min | 2 | 11.3 | 30 |
 | `disturb` | 0.50 to 0.72 min | 5, 60 mismatch samples, and 5 for its fault | 43.9 | 5 |
-| `idle` | 0.6 to 1.2 min | 2, and 2 for its faults | 3.5 | 10 |
+| `idle` | 0.6 to 1.2 min | 2, and 2 for its faults | 3.5 | 20 |
 | `sa_offset` | 4 to 9 s | 200 | 19.9 | 10 |
 | `hold_snm` | under 1 s | 200 | 1.5 | 5 |
 | `model` (its own block runs on two workers) | 1.6 min | 1 | 3.2 | 10 |
@@ -350,6 +350,9 @@ on 8 cores, took longer: `rw_checker` 59 to 66 minutes a corner, `rw_unique` 88 
 three at a time. In the clean-clone `.ci/run` of 0083d18 on the same machine, sign-off began 2 minutes in,
 `decode` at tt, ff, sf and fs only began 90 minutes in, behind the `disturb` samples, and the
 benches ended about 121 minutes in, before the faults, so that run overran CI's 120-minute stop.
+Four of the five `read` runs and the `power` run reached their 30-minute time-out there, so
+`read`, `power` and `decode` now have 60 minutes, `rw_checker` 120, `rw_unique` 150 and `idle`,
+which took 7 minutes, 20.
 To shorten the tail, the decoder fault is judged by `disturb` (about a minute a corner) instead of
 `decode` at tt, and the configuration lists the rows of `decode`, `standby` and `macro_sl` before
 the many short `disturb` samples, because signoff starts the runs in the order of the rows.
