@@ -4,7 +4,7 @@ import argparse
 import pathlib
 
 from gen_rw_bench import (LATE_STROBE_NS, MAX_STEP_NS, RESET_CYCLES, STEP_PS, WORD_BITS, Idle, Read, Write,
-                          count_loop, harness, rise_ns, stop_ns, strobes)
+                          check_operation, count_loop, harness, rise_ns, stop_ns, strobes)
 
 ROWS = 16
 GROUPS = 4
@@ -20,9 +20,8 @@ def idle_windows(operations):
     stop = stop_ns(operations)
     windows = {row: stop for row in range(ROWS)}
     for cycle, operation in reversed(list(enumerate(operations))):
+        check_operation(operation)
         if isinstance(operation, (Write, Read)):
-            if not 0 <= operation.address < ROWS:
-                raise ValueError(f"address {operation.address} out of range")
             windows[operation.address] = rise_ns(cycle)
     if all(end == stop for end in windows.values()):
         raise ValueError("no access: the bench must move the bitlines and select rows")
