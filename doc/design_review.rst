@@ -53,7 +53,7 @@ covers it.
        precharge has no trigger after a write.
      - high
      - The sequencer keeps access-active and read-pending registers for the access it completes.
-     - ``rw_unique`` repeats and write-then-read pairs; ``power.correct_bits``; ``seq_bench``,
+     - ``rw_cases`` repeats and write-then-read pairs; ``power.correct_bits``; ``seq_bench``,
        every pair of operations back to back and after reset
    * - DR-6
      - A whole-macro transient may take 20 to 90 minutes a corner and break the CI time limit.
@@ -77,7 +77,7 @@ covers it.
        row 0's word line have fallen, so row 0 can take row 15's data.
      - high
      - A latch on each DW line, transparent only while the buffered WREN and WLEN are low.
-     - ``rw_unique`` ordering case (``rw_unique.case_bits``)
+     - ``rw_cases`` ordering case (``rw_cases.case_bits``)
    * - R-2
      - An unselected row beside an accessed one sees VDDS and VSSS on full rails, so its select
        chain leaks at full strength.
@@ -91,7 +91,7 @@ covers it.
      - high
      - Precharge is on while PRE_N is low or DONE is high; after a read the sequencer holds PRE_N
        high until SAE falls.
-     - ``rw_unique`` read, idle, read case
+     - ``rw_cases`` read, idle, read case
    * - RV-1
      - Row 10 written, then row 2 (A3 alone changes): at ss the old row's SEL fell 5.5 ns after the
        address through one 0.3 um hv pMOS of its NAND4, so both word lines opened for the write.
@@ -102,7 +102,7 @@ covers it.
        select wiring").
      - ``decode`` at every corner with the drawn row's net wiring (``decode_wrong_wl``,
        ``decode_overlap``, ``decode_sel_fall``);
-       ``rw_unique`` rows that differ in one address bit; the decoder fault
+       ``rw_cases`` rows that differ in one address bit; the decoder fault
    * - RV-2
      - HD fell, SL floated and MK's rise coupled through MN1's gate overlap, lifting SL from 0.50 to
        0.73 V at ss; the stored 1 then dipped to 0.79 V.
@@ -183,7 +183,7 @@ covers it.
      - Address coverage at five corners in whole-macro runs would take CI past its time limit.
      - high
      - The short ``decode`` bench covers address changes at every corner and takes the decoder
-       fault; ``rw_unique`` at tt adds rows that differ in one bit.
+       fault; ``rw_cases`` at tt adds rows that differ in one bit.
      - README run-time table
    * - RC-6
      - The macro enters standby with the clock stopped right after an access: the select rails

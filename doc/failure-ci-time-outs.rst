@@ -19,9 +19,13 @@ Fix
 ---
 
 ``read``, ``power`` and ``decode`` have 60-minute time-outs, ``idle`` 20, ``rw_checker`` 120 and
-``rw_unique`` 150. The rows of ``decode``, ``standby`` and ``macro_sl`` come before the
+``rw_unique`` 120 (150 before its cases moved to ``rw_cases``, which has 60). The rows of ``decode``, ``standby`` and ``macro_sl`` come before the
 ``disturb`` samples, and the decoder fault is judged by ``disturb_hd_return``, whose runs take
-about a minute (7ff00a0). That configuration has not yet been run whole.
+about a minute (7ff00a0). CI on that configuration still overran its 120-minute stop, so the
+benches were shortened as well: the whole-macro benches and ``read`` start from the stored states
+instead of an operating point held by ``.ic``, ``decode`` simulates the sequencer less its
+write-data path, and ``rw_unique``'s cases run as ``rw_cases`` (note "Run time of the whole-macro
+benches", attempts 4 and 5).
 
 The first ``macro_sl`` deck on the fixed netlists gave 503 mV, because it judged the source lines
 from the operating point on (0.17 V for the first 0.5 ns), took each 27 mV precharge kick as a

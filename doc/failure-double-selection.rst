@@ -36,8 +36,8 @@ The fight and the wider gates cost supply charge. In the one-decoder test at tt,
 each address line carries eight more 2 um gates. ``power`` has not been rerun with this decoder.
 
 ``decode`` then gave no wrong word lines and no overlap at any corner, with the old row's SEL
-low within the times below. ``rw_unique`` at tt now also writes and reads rows one address bit
-apart with opposite words.
+low within the times below. ``rw_cases`` at tt also writes and reads rows one address bit apart
+with opposite words.
 
 .. list-table::
    :header-rows: 1

@@ -155,8 +155,86 @@ closer:
        ``disturb`` at ss from 59 to 46 s with its figures within 0.03 ns and 0.2 mV
      - the step limit in ``disturb`` only
 
-The remaining lever is the number of devices. The sequencer's 16 data registers, 16 write
-latches and their buffers hold about 900 of its 1,420 transistors, a third of what
-``decode`` evaluates at every iteration, and the 1,536 cell transistors of a whole-macro run
-are the array itself. A smaller data path in the sequencer is a design change that has not been
-made.
+Two further attempts followed the clean-clone run of 0083d18 on an 8-core 2.0 GHz machine,
+where CI overran its 120-minute stop (note "Time-outs and run order in CI on a slower machine"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+     - kept
+   * - 4
+     - the whole-macro benches but ``power`` (and ``demo``, ``energy_read`` and
+       ``energy_write`` outside CI), and ``read``, start from the stored states with ``uic``
+       instead of an operating point held at them by ``.ic`` (below)
+     - with eight to ten other runs: ``read`` at tt from 45.9 to 27.5 minutes, ``standby`` from
+       10 to 13 to 9.7, ``macro_sl`` from 10 to 4.9, ``rw_checker`` at ss from 63 to 47.5;
+       ``read`` gave the split, its reference and the source line's rise within 0.02 % and
+       0.01 mV of the run from the operating point at tt, and 0.6 % earlier and 0.05 mV lower
+       at ss (0.427 ns, 26.5 mV, 8 bits of Q as before), ``standby`` the same currents to the
+       printed digits, ``macro_sl`` 0.56 mV against 0.52; ``power`` so started stopped at
+       176.6 ns with 'timestep too small' (note "Timestep too small after a failed Newton
+       attempt"), so it keeps the operating point
+     - yes, but for ``power``
+   * - 4a
+     - ``read`` also at reltol 1e-3
+     - ``read`` at tt in 9.8 minutes, but its split 1.4 % early, its reference 2.1 %, the source
+       line's rise 0.5 mV higher (0.65 mV at ss) and WL at WLOFF 2.4 mV against 4.5
+     - no
+   * - 5
+     - ``decode`` simulates the sequencer less its write-data path (below); ``rw_unique``'s cases
+       move to a bench of their own, ``rw_cases``, so that no single run is much longer than
+       ``rw_checker``
+     - ``decode`` at ss from 28 to 15 minutes; ``rw_cases`` 240 of 240 bits at tt in 24.5
+       minutes with eight other runs
+     - yes
+
+Initial conditions and the operating point
+------------------------------------------
+
+Every bench that needs the cells in a stored state gives it as ``.ic``. In the operating point
+before a transient, ngspice holds each such node by clearing its matrix row against every node
+of the circuit at every Newton load, so the cost of a load grows with the number of initial
+conditions times the number of nodes. The ``macro_sl`` deck cut to 40 ns at tt (544 initial
+conditions, 27,221 equations, alone on the machine) spent 203 s of its 282 s in that operating
+point: 308 iterations at 0.65 s a load, against 0.05 s a load in the transient. The same
+operating point without the ``.ic`` took 16 s, but left every cell balanced at 0.85 V, and
+``.nodeset`` did the same, because gmin stepping lets the nodesets go. ``read`` holds two
+copies of the array (1,024 initial conditions): its operating point had not finished after
+12 minutes, and with the true nodes alone (512) it took 471 s with eight other runs.
+
+With ``uic`` the transient starts from the ``.ic`` states and every other node at 0 V, and no
+operating point is solved. Every whole-macro bench and ``read`` now start so. Their ``.ic`` also
+puts every row's VDDS and VSSS at VSSH, their idle level, because from 0 V only the weak clamps
+of ``slsw`` bring VSSS back (at ss an idle row's VSSS was still at 0.36 V 15 ns after a start
+without it). The whole-macro benches give everything else their two reset cycles to settle:
+4 ns after the start the idle rows' stored 0s sit at VSSH within 2 mV. ``read`` has its first
+CLK rise at 15 ns, and every window of its figures starts there; with a first rise at 5 ns,
+the idle word lines' peak (0.32 V, 0.4 ns after the start) and the settling charge entered
+``idle_wl_mv`` and ``vssh_fc``. ``standby`` at tt and ff gave the same figures as from the
+operating point to the printed digits (34.459 and 34.733 nA at tt, 2068.7 nA at ff, 64 bits).
+Neither start is the settled idle state: the operating point holds the stored 0s at 0 V, so the
+idle source lines start at 0.17 V, and from ``uic`` nodes that float in idle, such as KSM in
+each ``slctl`` (0.12 V 15 ns after the start against 0.54 V in the operating point), are still
+settling when ``read`` begins. ``read.vssh_fc``, which is printed and holds no row, took
+87.7 fC at tt against 70.7 fC (113.7 against 63.6 at ss), and ``read.overlap_ps`` 1,102 ps
+against 1,090 at tt (1,947 against 2,060 at ss).
+
+The sequencer in ``decode``
+---------------------------
+
+``decode`` judges the address path from CLK to each row's select. The sequencer's 16 data
+registers, 16 write latches and 16 DW buffers (about 900 of its 1,472 transistors) neither
+drive nor load that path: the registers are clocked by the gated ``data_clock``, not by CLK, and
+the latches open on ``data_open``. ``scripts/gen_decode_bench.py`` therefore builds
+``seq_address`` from ``ip/seq.sp`` by dropping the cells behind the DW outputs that take
+neither CLK, WLEN nor WREN, and loads every net they leave (``data_clock``, ``data_open``,
+RST_N and the D inputs) with their pin capacitance from the kit's Liberty; it refuses a
+sequencer in which a dropped cell drives anything kept. On the same design at ss the
+figures moved by less than the bench's resolution: CLK rise to SEL 2.774 ns against 2.782,
+SEL to VSSS 0.659 ns against 0.659, and the worst old row's SEL fall 1.942 ns against 1.876.
+The single falls moved by up to 0.12 ns either way, because ``sel_fall_ns`` is the time a
+comparison stays true, integrated over the time points, so it resolves no finer than the local
+step.

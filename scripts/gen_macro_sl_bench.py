@@ -3,8 +3,8 @@
 import argparse
 import pathlib
 
-from gen_rw_bench import (LATE_STROBE_NS, MAX_STEP_NS, RESET_CYCLES, STEP_PS, WORD_BITS, Idle, Read, Write,
-                          check_operation, count_loop, harness, rise_ns, stop_ns, strobes)
+from gen_rw_bench import (LATE_STROBE_NS, MAX_STEP_NS, RESET_CYCLES, START_FROM_STATES, STEP_PS, WORD_BITS, Idle,
+                          Read, Write, check_operation, count_loop, harness, rise_ns, stop_ns, strobes)
 
 ROWS = 16
 GROUPS = 4
@@ -49,7 +49,7 @@ def deck(operations=OPERATIONS):
     text += [".csparam vhalf={vdd/2}", ".csparam vsource={vssh}", ".control"]
     saves = [f"v(q{bit})" for bit in range(WORD_BITS)] + [f"v({line})" for line in lines]
     text += [f"save {' '.join(saves[index:index + 8])}" for index in range(0, len(saves), 8)]
-    text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n 0 {MAX_STEP_NS}n")
+    text.append(f"tran {STEP_PS}p {stop_ns(operations):g}n 0 {MAX_STEP_NS}n {START_FROM_STATES}")
     text.append("")
 
     # A precharge or write kicks every idle line by some 30 mV for about a nanosecond, so the

@@ -24,6 +24,12 @@ def wrap(words, first, width=100):
     return "\n".join(lines)
 
 
+def idle_rails(instance, rows):
+    """Initial conditions of every row's select rails at their idle level: a run from uic would
+    otherwise start them at 0 V, from which slsw's weak clamps bring VSSS back over microseconds."""
+    return [f"v({instance}.vdds{row})={{vssh}} v({instance}.vsss{row})={{vssh}}" for row in range(rows)]
+
+
 def decode_ports(row):
     """Predecoded nets for a row's rowdrv (PA PB NA NB): A[1:0] picks the PA line
     and A[3:2] the PB line, and NA/NB are their complements."""

@@ -6,7 +6,9 @@ ROWS = 16
 COLUMNS = 16
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
-FIRST_RISE_NS = 5.0
+# The run starts from the stored states with every other node at 0 V (uic), so the first CLK
+# rise waits until supplies, rails and source lines have settled; every window starts there.
+FIRST_RISE_NS = 15.0
 # one operation a cycle from the first CLK rise: a read after a read, then a write and a read of
 # the written word; the idle cycle completes the last read and deselects the row
 OPERATIONS = ["read", "read", "write", "read", "idle"]
@@ -189,6 +191,7 @@ def initial_conditions(instances):
                 high = stored(row, column)
                 true, complement = ("{vdd}", "0") if high else ("0", "{vdd}")
                 words.append(f"v({instance}.xr{row}.xc{column}_q)={true} v({instance}.xr{row}.xc{column}_qb)={complement}")
+        words += gen_netlists.idle_rails(instance, ROWS)
     return ".ic " + "\n+ ".join(words)
 
 
@@ -292,7 +295,7 @@ def measures():
 
     # idle rows' word lines, held low by their own drivers
     for row in range(1, ROWS):
-        text.append(f"meas tran wl_idle max v(xdut.wl{row}) from=0 to={STOP_NS:g}n")
+        text.append(f"meas tran wl_idle max v(xdut.wl{row}) from={FIRST_RISE_NS:g}n to={STOP_NS:g}n")
         text.append(larger("idle_wl_mv", "wl_idle * 1000"))
 
     # MN1 and MN2 overlap and VSSH charge over the whole run, HD's return included
@@ -329,7 +332,7 @@ def deck():
     saves += [f"v(xdut.bl{column}) v(xdut.blb{column}) v(xref.bl{column}) v(xref.blb{column}) v(xdut.q{column})"
               f" v(xdut.xcp{column}.pcb)" for column in range(COLUMNS)]
     text += [f"save {' '.join(saves[index:index + 8])}" for index in range(0, len(saves), 8)]
-    text.append(f"tran 10p {STOP_NS:g}n 0 0.5n")
+    text.append(f"tran 10p {STOP_NS:g}n 0 0.5n uic")
     text += measures()
     text += [".endc", ".end", ""]
     return "\n".join(text)

@@ -4,8 +4,8 @@ import argparse
 import pathlib
 
 from gen_netlists import SUPPLY_GROUPS
-from gen_rw_bench import (PERIOD_NS, WORD_BITS, Idle, Read, Write, count_loop, harness, rise_ns, strobes,
-                          unique_word)
+from gen_rw_bench import (PERIOD_NS, START_FROM_STATES, WORD_BITS, Idle, Read, Write, count_loop, harness, rise_ns,
+                          strobes, unique_word)
 
 # two writes and a read, one CE-low edge, the clock stopped low, then a wake-up read of both rows
 OPERATIONS = [Write(6, unique_word(6)), Write(9, unique_word(9) ^ 0xFFFF), Read(6), Idle(),
@@ -62,7 +62,7 @@ def deck():
     sources = [f"vvdd_{group}" for group in groups] + ["vvdda", "vvssh"]
     text.append("save " + " ".join(f"v(q{bit})" for bit in range(WORD_BITS)) + " "
                 + " ".join(f"i({source})" for source in sources))
-    text.append(f"tran 1n {stop:.10g}n 0 {STANDBY_US / 400:g}u")
+    text.append(f"tran 1n {stop:.10g}n 0 {STANDBY_US / 400:g}u {START_FROM_STATES}")
     text.append("")
 
     text.append("* average each supply 10 us after the last edge and at the end of standby")

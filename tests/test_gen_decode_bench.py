@@ -85,6 +85,54 @@ def test_deck_loads_every_word_line_and_decodes_each_row():
     assert text.count("sg13_lv_nmos w=0.6u l=0.13u") == 2 * decode.COLUMNS // 4
 
 
+# the sequencer less its write-data path
+SEQUENCER = """* stand-in sequencer
+.subckt seq CLK RST_N D0 WLEN WREN PA0 DW0 VDD VSS
+XA a0 CLK RST_N VDD VSS sg13g2_dfrbpq_1
+XB PA0 a0 VDD VSS sg13g2_buf_2
+XG dclk CLK WLEN VDD VSS sg13g2_and2_1
+XD d0 dclk D0 RST_N VDD VSS sg13g2_dfrbpq_1
+XL w0 d0 open RST_N VDD VSS sg13g2_dlhrq_1
+XO open WREN WLEN VDD VSS
++ sg13g2_and2_1
+XW DW0 w0 VDD VSS sg13g2_buf_2
+.ends seq
+"""
+
+
+def test_address_path_drops_the_write_data_cells_and_keeps_their_loads():
+    text = decode.address_path(SEQUENCER)
+    assert ".subckt seq_address CLK RST_N D0 WLEN WREN PA0 DW0 VDD VSS" in text
+    instances = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    assert instances == ["XA", "XB", "XG", "XO"]
+    assert "XO open WREN WLEN VDD VSS sg13g2_and2_1" in text
+    loads = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("CL_")}
+    # the register's clock and data pins, the latch's gate, both reset pins
+    assert loads == {"dclk": "2.77f", "D0": "1.42f", "open": "2.189f", "RST_N": "8.033f"}
+
+
+def test_address_path_keeps_a_cell_with_a_timing_input():
+    text = decode.address_path(SEQUENCER.replace("XW DW0 w0 VDD", "XW DW0 CLK VDD"))
+    assert "XW DW0 CLK VDD VSS sg13g2_buf_2" in text and "XL " in text
+
+
+def test_address_path_refuses_a_write_cell_that_drives_the_address_path():
+    with pytest.raises(ValueError):
+        decode.address_path(SEQUENCER.replace("XB PA0 a0 VDD", "XB PA0 d0 VDD"))
+
+
+def test_address_path_refuses_a_sequencer_without_write_outputs():
+    with pytest.raises(ValueError):
+        decode.address_path(SEQUENCER.replace("XW DW0 w0", "XW Q0 w0"))
+
+
+def test_decode_deck_holds_the_sequencer_less_its_write_path():
+    text = decode.deck()
+    assert ".include ../ip/seq.sp" not in text and " seq_address\n" in text
+    assert "sg13g2_dlhrq_1" not in text and "XU29 " not in text
+    assert "XU21 low_lines_0 CLK n74 RST_N VDD VSS sg13g2_dfrbpq_1" in text
+
+
 # checks run in ngspice on hand-written waveforms
 def run_checks(case, tmp_path):
     if shutil.which("ngspice") is None:
@@ -164,7 +212,7 @@ def test_missing_word_line_is_an_error(tmp_path):
 
 # rw_unique neighbour rows
 def test_unique_case_walks_single_bit_changes_with_opposite_words():
-    operations = rw.unique_operations()
+    operations = rw.case_operations()
     tail = operations[-9:]
     addresses = [operation.address for operation in tail]
     assert all(bin(old ^ new).count("1") == 1 for old, new in zip(addresses, addresses[1:]))

@@ -103,7 +103,7 @@ def test_unique_words_differ():
 
 
 def test_write_ordering_case_is_present():
-    operations = rw.unique_operations()
+    operations = rw.case_operations()
     pairs = list(zip(operations, operations[1:]))
     assert any(isinstance(first, rw.Write) and isinstance(second, rw.Write)
                and (first.address, first.data, second.address, second.data) == (0, 0x5555, 15, 0xAAAA)
@@ -134,7 +134,21 @@ def test_initial_conditions_force_both_cell_nodes():
     assert text.startswith(".ic ")
     assert "v(xdut.xr0.xc1_q)={vdd} v(xdut.xr0.xc1_qb)=0" in text
     assert "v(xdut.xr3.xc1_q)=0 v(xdut.xr3.xc1_qb)={vdd}" in text
-    assert text.count("v(xdut.") == 2 * read.ROWS * read.COLUMNS
+    assert text.count("v(xdut.xr") == 2 * read.ROWS * read.COLUMNS
+
+
+def test_initial_conditions_put_every_row_rail_at_vssh():
+    for text in (read.initial_conditions(["xdut", "xref"]), rw.power_up_states()):
+        for instance in (["xdut", "xref"] if "xref" in text else ["xdut"]):
+            for row in range(read.ROWS):
+                assert f"v({instance}.vdds{row})={{vssh}} v({instance}.vsss{row})={{vssh}}" in text
+
+
+def test_benches_from_the_operating_point_leave_the_rails_free():
+    assert ".vsss" not in rw.power_up_states(from_states=False)
+    text = rw.power_deck()
+    tran = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert ".vsss" not in text and not tran[0].endswith("uic")
 
 
 def test_power_up_states_cover_every_cell_and_latch():
@@ -206,6 +220,19 @@ def test_idle_windows_reject_rows_outside_the_array():
 def test_read_back_benches_take_q_just_before_the_next_rise():
     operations = [rw.Write(3, 0x8001), rw.Read(3)]
     text = rw.deck("title", operations)
-    index = round((rw.rise_ns(3) - 0.5) * 1000 / rw.STEP_PS)
-    assert f"v(q0)[{index}] gt vhalf" in text and f"v(q1)[{index}] lt vhalf" in text
+    assert "compose words values 32769" in text
+    assert f"compose times values {rw.rise_ns(2) + rw.LATE_STROBE_NS:g}n" in text
     assert rw.strobes(operations, rw.LATE_STROBE_NS)[0][0] == pytest.approx(54.5)
+
+
+def test_read_back_benches_start_from_the_stored_states():
+    text = rw.deck("title", [rw.Write(3, 0x8001), rw.Read(3)])
+    assert ".ic v(xdut.xarr.xr0.xc0_q)=0" in text
+    tran = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and tran[0].endswith(" uic")
+
+
+def test_case_bench_counts_only_its_own_figure():
+    text = rw.deck("title", rw.case_operations(), "case_bits", "case_total")
+    assert 'echo "case_bits = $&case_bits"' in text and 'echo "case_total = 240"' in text
+    assert "correct_bits" not in text

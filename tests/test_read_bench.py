@@ -117,9 +117,16 @@ def test_source_line_window_lasts_until_the_word_line_is_low():
 def test_overlap_and_charge_run_past_the_return_of_hd():
     text = read.deck()
     assert f"meas tran t_hd when v(xdut.xr0.hd)=vhigh rise=1 from={read.DESELECT_NS:g}n" in text
-    assert f"meas tran overlap_s integ both_on from=5n to={read.STOP_NS:g}n" in text
-    assert f"meas tran vssh_charge integ i(vvssh) from=5n to={read.STOP_NS:g}n" in text
-    assert f"tran 10p {read.STOP_NS:g}n" in text
+    assert f"meas tran overlap_s integ both_on from=15n to={read.STOP_NS:g}n" in text
+    assert f"meas tran vssh_charge integ i(vvssh) from=15n to={read.STOP_NS:g}n" in text
+    assert f"tran 10p {read.STOP_NS:g}n 0 0.5n uic" in text
+
+
+def test_windows_start_at_the_first_rise_after_the_settling_start():
+    text = read.deck()
+    assert read.FIRST_RISE_NS >= 10
+    assert "from=0 " not in text and "from=0n" not in text
+    assert f"meas tran wl_idle max v(xdut.wl15) from={read.FIRST_RISE_NS:g}n" in text
     assert read.STOP_NS >= read.DESELECT_NS + 20
 
 

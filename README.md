@@ -72,7 +72,7 @@ eight runs at a time on 8 cores (extracted row, schematic periphery):
 | `standby` 10 us after one CE-low edge and settled, `standby_bits` | 34.5 and 34.7 nA at tt, 2069 nA at ff, 64 bits at each | tt ff |
 | `standby_stretch` | 135.7 pA a bit | tt |
 
-`rw_checker` and `rw_unique` take Q 0.5 ns before the CLK rise after the one that ends a read,
+`rw_checker`, `rw_unique` and `rw_cases` take Q 0.5 ns before the CLK rise after the one that ends a read,
 because the datasheet's interface holds Q from t_CQ after that rise until the next read. The
 datasheet's clock-to-Q, energy and standby figures come from the same runs.
 
@@ -351,11 +351,20 @@ three at a time. In the clean-clone `.ci/run` of 0083d18 on the same machine, si
 `decode` at tt, ff, sf and fs only began 90 minutes in, behind the `disturb` samples, and the
 benches ended about 121 minutes in, before the faults, so that run overran CI's 120-minute stop.
 Four of the five `read` runs and the `power` run reached their 30-minute time-out there, so
-`read`, `power` and `decode` now have 60 minutes, `rw_checker` 120, `rw_unique` 150 and `idle`,
-which took 7 minutes, 20.
+`read`, `power` and `decode` now have 60 minutes, `rw_checker` and `rw_unique` 120, `rw_cases` 60
+and `idle`, which took 7 minutes, 20.
 To shorten the tail, the decoder fault is judged by `disturb` (about a minute a corner) instead of
 `decode` at tt, and the configuration lists the rows of `decode`, `standby` and `macro_sl` before
 the many short `disturb` samples, because signoff starts the runs in the order of the rows.
+
+CI on that configuration still overran its 120-minute stop, so the benches were shortened (the
+note "Run time of the whole-macro benches", attempts 4 and 5): the whole-macro benches but
+`power`, and `read`, start from the stored states (`uic`) instead of an operating point held by
+`.ic`, which cost 203 s of a 282 s whole-macro run and over 12 minutes in `read`; `decode`
+simulates the sequencer less its write-data path; and `rw_unique`'s cases run as `rw_cases`.
+With eight to ten runs at a time on 8 cores, `signoff sim` then took 47.5 minutes for
+`rw_checker` at ss, 50.4 for `rw_unique`, 24.5 for `rw_cases`, 15.0 for `decode` at ss, 27.5
+for `read` at tt, 9.7 for `standby` and 4.9 for `macro_sl`.
 
 Outside CI, `make timing` takes about 15 core-minutes a corner for setup and 24 for hold (timed
 on 4d79992) and 11 to 14 for the demo (e314685), on three cores, and `make energy` about 62
@@ -363,7 +372,8 @@ core-minutes on three cores (302457f).
 
 The whole-macro benches and `decode` use KLU, reltol 1e-3 and a 2 ns maximum step (`decode`,
 `power`, `energy_read` and `energy_write` 1 ns), and save only
-the outputs that they strobe. The note "Run time of the whole-macro benches" in `doc/` gives each
+the outputs that they strobe. `read` keeps reltol 1e-4, because at 1e-3 its split came 1.4 %
+early. The note "Run time of the whole-macro benches" in `doc/` gives each
 setting that was tried, and the runs that stopped with 'timestep too small'.
 
 ## Open items
