@@ -179,10 +179,12 @@ where CI overran its 120-minute stop (note "Time-outs and run order in CI on a s
        attempt"), so it keeps the operating point
      - yes, but for ``power``
    * - 4a
-     - ``read`` also at reltol 1e-3
-     - ``read`` at tt in 9.8 minutes, but its split 1.4 % early, its reference 2.1 %, the source
-       line's rise 0.5 mV higher (0.65 mV at ss) and WL at WLOFF 2.4 mV against 4.5
-     - no
+     - ``read`` also at reltol 1e-3, as the whole-macro benches
+     - ``read`` at tt in 9.8 minutes against 27.5, with its split 1.4 % early, its reference
+       2.1 %, the source line's rise 0.5 mV higher (0.65 mV at ss) and WL at WLOFF 2.4 mV
+       against 4.5; ``read`` at five corners took about 160 of the clean-clone run's
+       core-minutes at 1e-4
+     - yes
    * - 5
      - ``decode`` simulates the sequencer less its write-data path (below); ``rw_unique``'s cases
        move to a bench of their own, ``rw_cases``, so that no single run is much longer than

@@ -372,8 +372,8 @@ core-minutes on three cores (302457f).
 
 The whole-macro benches and `decode` use KLU, reltol 1e-3 and a 2 ns maximum step (`decode`,
 `power`, `energy_read` and `energy_write` 1 ns), and save only
-the outputs that they strobe. `read` keeps reltol 1e-4, because at 1e-3 its split came 1.4 %
-early. The note "Run time of the whole-macro benches" in `doc/` gives each
+the outputs that they strobe. `read` takes the same reltol, with which its split comes 1.4 % earlier and
+the source line's rise 0.5 mV higher than at 1e-4. The note "Run time of the whole-macro benches" in `doc/` gives each
 setting that was tried, and the runs that stopped with 'timestep too small'.
 
 ## Open items
