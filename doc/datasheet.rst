@@ -10,9 +10,9 @@ row-by-row source-line voltage control (RRDSV) cuts an idle row's current from V
 eight times at typical.
 
 Every figure below names the run that made it and whether it comes from the model, the
-schematic or the extracted layout. "CI run" means the clean-clone run of ``.ci/run`` described
-in the README's results, and "extracted row" means the drawn row's extraction with the
-schematic periphery around it.
+schematic or the extracted layout. "CI run" means the clean-clone run of ``.ci/run`` on
+4d79992, and "extracted row" means the drawn row's extraction with the schematic periphery
+around it.
 
 Design
 ------

@@ -57,7 +57,71 @@ benches can measure each.
 
 ## Results
 
-The whole-macro benches were run again after the array's VSSH port was moved to the front of
+Every figure below is from one run of `.ci/run` on a clean clone of commit 00980cd with an empty
+HOME, on an 8-core 2.0 GHz machine, whose `make check` ran `signoff run` on
+`signoff/pawretain.toml` and then on `signoff/row.toml` with `-j 8`, unless the row says
+otherwise. The macro's configuration ended its specification check OPEN after 98.7 minutes: the five rows that missed (power, decode_sel_rise, decode_vsss_on, disturb_sl_return and read_q_correct at ss) are listed in `signoff/pending`, so it ended SIGNOFF OPEN, and the row's configuration ended SIGNOFF PASS. Every bench that holds the row
+simulates the drawn row's extraction with the schematic periphery ("extracted row" below).
+`decode` holds no row: it loads each decoder with a schematic row control and the drawn row's
+extracted wiring on WL, SEL, MKOK, MK and HD, and drives them from the sequencer less its
+write-data path ("schematic, drawn wiring"). `sa_offset` and `hold_snm` run on the schematic.
+The model's figure compares it with the extracted row, and the sequencer's bench and flow judge
+the logic. The limits are the specification's, and "own row" marks a row that the project added
+to its configuration. Rows marked open are listed in `signoff/pending` with their cause.
+
+| row | limit | result | corner | source | status |
+|---|---|---|---|---|---|
+| `rw_checker`: checkerboard and inverse, all rows, 100 MHz | at least 512 bits | 512 at each corner | tt ss ff sf fs | extracted row | met |
+| `rw_unique`: a unique word an address and its inverse | at least 512 bits | 512 | tt | extracted row | met |
+| `rw_cases` (own row): repeats, write then read, read-idle-read, write ordering, rows one address bit apart | at least 240 bits | 240 | tt | extracted row | met |
+| `macro_sl_idle` (own row): idle rows' source lines from VSSH at the end of each cycle | at most 20 mV | 0.5615 | tt | extracted row | met |
+| `decode_wrong_wl` (own row): word lines opened wrongly or not at all | 0 | 0 at each corner | tt ss ff sf fs | schematic, drawn wiring | met |
+| `decode_overlap` (own row): longest time two word lines are above 0.2 V | 0 ns | 0 at each corner | tt ss ff sf fs | schematic, drawn wiring | met |
+| `decode_sel_fall` (own row): CLK rise to the old row's SEL low | at most 2 ns | 0.8993 to 1.942 | worst ss | schematic, drawn wiring | met |
+| `decode_sel_rise` (own row): CLK rise to the new row's SEL at half VDD | at most 0.8 ns | 2.774 | ss | schematic, drawn wiring | missed, open |
+| `decode_vdds_on` (own row): SEL to VDDS at 90 % | at most 0.3 ns | -0.5312 | ss | schematic, drawn wiring | met |
+| `decode_vsss_on` (own row): SEL to VSSS at 10 % | at most 0.3 ns | 0.6591 | ss | schematic, drawn wiring | missed, open |
+| `leak_ratio`: idle row, source lines tied to VSS over RRDSV | at least 8 | 8.114 | tt | extracted row | met |
+| `leak_ratio_stretch` | at least 20 (stretch) | 8.114 | tt | extracted row | missed (stretch) |
+| `leak_per_bit`: idle current from VDD a bit | at most 200 pA | 168.2 | ff | extracted row | met |
+| `idle_swon_ratio` (own row): the same ratio while another row is accessed | at least 8 | 8.074 | tt | extracted row | met |
+| `idle_ratio_settled` (own row): ratio of a row idle since the start | at least 8 | 8.116 | tt | extracted row | met |
+| `idle_per_bit_settled` (own row): its current a bit | at most 200 pA | 168.2 | ff | extracted row | met |
+| `idle_vdds_1us` (own row): VDDS 1 us after deselection | at most 0.55 V | 0.5 at each corner | tt ff | extracted row | met |
+| `idle_vsss_1us` (own row): VSSS 1 us after deselection | at least 0.45 V | 0.5 at each corner | tt ff | extracted row | met |
+| `read_split`: word line to 100 mV split, signed by the stored bit | at most 3 ns | 0.1651 to 0.4243 | worst ss | extracted row | met |
+| `sl_rise`: source-line rise above VSS while WL is high | at most 30 mV | 27.24 | ss | extracted row | met |
+| `read_penalty`: split time against a grounded source line | at most 10 % (stretch) | 3.585 to 6.156 | worst fs | extracted row | met |
+| `read_q_correct` (own row): Q bits of the read row 4.5 ns after the edge | 16 | 8 to 16 | worst ss | extracted row | missed at ss, open |
+| `disturb_flipped` (own row): cells of the selected row flipped, 20 mismatch samples | 0 | 0 at each corner | ss sf fs | extracted row | met |
+| `disturb_min_diff` (own row): least stored-node difference, 20 samples | at least 540 mV | 578.9 to 579.5 | worst ss | extracted row | met |
+| `disturb_sl_peak` (own row): SL above VSSH at select | at most 50 mV | 2.779 to 27.09 | worst sf | extracted row | met |
+| `disturb_sl_under` (own row): SL below VSS at deselection | at most 50 mV | 4.704 to 14.46 | worst ss | extracted row | met |
+| `disturb_sl_return` (own row): deselection to SL within 10 mV of VSSH | at most 10 ns | 9.447 to 10.83 | worst sf | extracted row | missed at sf, open |
+| `disturb_hd_return` (own row): deselection to HD high | at most 10 ns | 2.267 to 6.598 | worst ss | extracted row | met |
+| `disturb_written` (own row): cells of the other row that took the inverse word | 16 | 16 at each corner | tt ss ff sf fs | extracted row | met |
+| `sa_offset`: offset sigma, 40 mismatch samples | at most 12 mV | 6.835 to 10.21 | worst ff | schematic | met |
+| `hold_snm`: mean minus 3 sigma at 1.08 V, 40 samples | at least 60 mV | 198.6 to 264.4 | worst sf | schematic | met |
+| `power`: alternating reads and writes, 100 MHz | at most 320 uW | 679.5 | tt | extracted row | missed, open |
+| `power_bits` (own row): reads of the power bench | at least 128 bits | 128 | tt | extracted row | met |
+| `standby_bits` (own row): Q bits read before and after standby, and Q held through it | at least 64 bits | 64 at each corner | tt ff | extracted row | met |
+| `standby_stretch`: whole-macro standby current a bit, settled | at most 10 pA (stretch) | 135.7 | tt | extracted row | missed (stretch) |
+| `model_leak`: the model's idle row against the transistors' | at most 25 % | 1.398 | tt | model, extracted row | met |
+| `seq_bench`: failures of the sequencer's self-checking bench | 0 | 0 | tt | logic | met |
+| `seq_reset`: outputs still unknown after reset | 0 | 0 | tt | logic | met |
+| `seq_slack_slow`: worst slack at the slow corner, 5 % derate | at least 0 ns | 0.1151 | tt | logic, routed | met |
+| `seq_slack_fast`: worst slack at the fast corner, 5 % derate | at least 0 ns | 0.113 | tt | logic, routed | met |
+| `seq_route`: violations after detailed routing | 0 | 0 | tt | logic, routed | met |
+
+
+In the same run every planted fault of `signoff/pawretain.toml` was applied in a copy and caught
+(405 s in all): SAE gated with CLK's low phase and precharge before the word line closes by
+`seq_bench` (7562 and 320 failures), SEL's decode input on its own bit's complement line by
+`disturb_hd_return` (no value at any corner, because SEL never rises), the cell pull-ups at
+0.13 um by `leak_per_bit` (622.8 pA at ff), the source-line capacitor tied to VSS by
+`disturb_sl_peak` (58.8 to 90.0 mV) and the pull-down sources on VSS by `leak_ratio` (0.98 at tt).
+
+Earlier runs, each named by its commit. The whole-macro benches were run again after the array's VSSH port was moved to the front of
 its instance line, where ngspice connects it (note "VSSH left unconnected on the array's instance
 line"). Each was run on its own at its corners from a clean work tree of e314685 (11328eb for
 `macro_sl`, 302457f for `power`) with `signoff sim signoff/sim/sim.toml BENCH --corner CORNER`,
@@ -102,7 +166,7 @@ benches, which none of the rows below comes from.
 Separate runs made before the last change to `slctl`: `decode` met at tt, ss and ff with CLK
 rise to SEL 2.77 ns at ss (open), and `seq_flow` slack 0.115 and 0.113 ns (4883fd3).
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 4d79992 with an empty
+Every figure in the next table is from one run of `.ci/run` on a clean clone of commit 4d79992 with an empty
 HOME, whose `make check` ran `signoff run` on `signoff/pawretain.toml` and then on
 `signoff/row.toml` with `-j 8`, unless the row says otherwise. The macro's configuration ended
 SIGNOFF OPEN, because the three rows marked open below are listed in `signoff/pending`, and the
@@ -168,7 +232,7 @@ same run:
 
 ### Idle leakage at ff, 1.32 V, 85 C
 
-`idle.pa_per_bit` is 173.5 pA in the CI run above (extracted row). By device, a bit:
+`idle.pa_per_bit` was 173.5 pA in the clean-clone run of 4d79992 (extracted row). By device, a bit:
 
 | part | pA | source |
 |---|---|---|
@@ -177,14 +241,14 @@ same run:
 | cell pull-up on, gate tunnelling | 11.8 | single cell, schematic |
 | cell pull-down on, gate tunnelling | 2.3 | single cell, schematic |
 | cell pass-gate overlap tunnelling | 1.7 | single cell, schematic |
-| bitline current through the precharge devices | 2.4 | `idle`, CI run |
-| `slctl` | 26.5 | `idle`, CI run |
-| `rowdrv` | 2.4 | `idle`, CI run |
-| `slsw`, whole, counted against one row | 33.1 | `idle`, CI run |
+| bitline current through the precharge devices | 2.4 | `idle`, run of 4d79992 |
+| `slctl` | 26.5 | `idle`, run of 4d79992 |
+| `rowdrv` | 2.4 | `idle`, run of 4d79992 |
+| `slsw`, whole, counted against one row | 33.1 | `idle`, run of 4d79992 |
 
 The split of the cell current by device comes from a single schematic cell held at the same idle
 voltages at ff in ngspice, made for the first circuit, whose cell is unchanged. It adds up to
-110.6 pA a cell, against 109.2 pA a cell that `idle` measures on the extracted row in the CI run.
+110.6 pA a cell, against 109.2 pA a cell that `idle` measured on the extracted row in that run.
 
 ### Sequencer flow
 
@@ -205,7 +269,7 @@ the inferred clock-gating check on `data_open_gate`, because its change at the C
 intended opening of the write-data latches. A latch that borrows counts with its margin to the
 closing edge, not with the zero slack that the timer gives it.
 
-In the CI run, the worst path at slow was the `wr` register to WREN within its 2 ns, and at
+In the clean-clone run of 4d79992, the worst path at slow was the `wr` register to WREN within its 2 ns, and at
 fast the hold of D8 into its data register. The figures are in the results table, with logic as
 their source: the synthesised standard cells as placed and routed, with their extracted wires.
 
@@ -235,7 +299,7 @@ the macro fails when any of its 16 amplifiers does. A cell fails retention when 
 closes, and the macro when any of its 256 cells does. The rates are printed as their base-10
 logarithm, because they lie far below what a float holds.
 
-The figures below come from the model bench of the CI run at tt. Alone on two workers it
+The figures below come from the model bench of the clean-clone run of 4d79992 at tt. Alone on two workers it
 takes 71 s, 2.3 core-minutes. "Extracted" is the drawn row's extraction with the
 schematic periphery.
 
@@ -267,7 +331,7 @@ at SAE, so the split on transistors is 676 mV against the model's 640 mV. The ma
 offset stays above 80 sigma, but a short word-line pulse will see the same loss of split.
 
 The pull-up length fault of `signoff/pawretain.toml` gives the cell pull-ups the pull-downs'
-0.13 um. In the CI run it raised `leak_per_bit` to 628.1 pA at ff, so it was caught. In a copy
+0.13 um. In the clean-clone run of 4d79992 it raised `leak_per_bit` to 628.1 pA at ff, so it was caught. In a copy
 with the fault, the model bench at tt (`signoff sim signoff/pawretain.toml model`, run on
 6e4a2fb) gave 37.89 pA against the transistors' 37.49 pA (error 1.05 %), so the model's row
 figure follows the transistors' drop from 48.12 pA, because the short pull-up that is on tunnels
@@ -317,7 +381,30 @@ open items in `signoff/pending`, which CI prints.
 
 ## Run times
 
-Times of the CI run above, with `-j 8` on 8 cores and one ngspice thread a run, taken from the run
+The clean-clone `.ci/run` of 00980cd (empty HOME, `-j 8` on an 8-core 2.0 GHz machine, one
+ngspice thread a run) took 107.7 minutes: the sign-off of `signoff/pawretain.toml` 98.7
+minutes, its faults 6.8, and the benches 780 core-minutes, taken from the run folders' file
+times. That is inside CI's 120-minute stop but over the 100-minute budget and the aim of 60, and
+it is listed as open (`ci_time`).
+
+| bench | one run | runs | core-minutes | `minutes` |
+|---|---|---|---|---|
+| `rw_checker` (675 ns of the whole macro) | 57.5 to 61.4 min | 5 | 299.5 | 120 |
+| `decode` (725 ns of the sequencer less its write path and 16 decoders) | 18.0 to 19.4 min | 5 | 93.9 | 60 |
+| `read` (80 ns, two copies of the array) | 13.7 to 24.8 min | 5 | 92.2 | 60 |
+| `disturb` (40 ns, 5 corners and 60 mismatch samples) | 1.1 to 1.5 min | 65 | 88.3 | 5 |
+| `rw_unique` (675 ns) | 62.3 min | 1 | 62.3 | 120 |
+| `sa_offset` (200 runs) | 7 to 15 s | 200 | 35.3 | 10 |
+| `power` (285 ns, from the operating point) | 34.1 min | 1 | 34.1 | 60 |
+| `rw_cases` (355 ns) | 28.8 min | 1 | 28.8 | 60 |
+| `idle` (10.2 us) | 9.8 to 10.2 min | 2 | 19.9 | 20 |
+| `standby` (200 us, CE low, clock stopped) | 8.6 to 9.1 min | 2 | 17.7 | 30 |
+| `macro_sl` (95 ns) | 6.3 min | 1 | 6.3 | 30 |
+| `hold_snm` (200 runs) | 0 to 1 s | 200 | 1.8 | 5 |
+
+The times below are of earlier runs, each named by its commit.
+
+Times of the clean-clone run of 4d79992, with `-j 8` on 8 cores and one ngspice thread a run, taken from the run
 folders' file times. The whole `.ci/run` took 65 min and about 400 core-minutes of CPU. The
 faults took the last 13 minutes, most of it the decoder fault's `decode` run alone. That meets
 CI's 100-minute budget on 8 cores but not the aim of 60 minutes and 200 core-minutes, and a
