@@ -169,7 +169,9 @@ where CI overran its 120-minute stop (note "Time-outs and run order in CI on a s
      - the whole-macro benches but ``power`` (and ``demo``, ``energy_read`` and
        ``energy_write`` outside CI), and ``read``, start from the stored states with ``uic``
        instead of an operating point held at them by ``.ic`` (below)
-     - with eight to ten other runs: ``read`` at tt from 45.9 to 27.5 minutes, ``standby`` from
+     - ``signoff sim`` on the decks of 7d6ec5c (``rw_checker`` and ``rw_unique`` before the rails'
+       initial conditions), extracted row, with eight to ten other runs: ``read`` at tt from 45.9
+       to 27.5 minutes, ``standby`` from
        10 to 13 to 9.7, ``macro_sl`` from 10 to 4.9, ``rw_checker`` at ss from 63 to 47.5;
        ``read`` gave the split, its reference and the source line's rise within 0.02 % and
        0.01 mV of the run from the operating point at tt, and 0.6 % earlier and 0.05 mV lower
