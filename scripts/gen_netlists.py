@@ -14,6 +14,11 @@ def bus(name, width):
     return [f"{name}{index}" for index in range(width)]
 
 
+# KLU and the classic reltol for the whole-macro benches, decode and read (note "Run time of the
+# whole-macro benches")
+MACRO_OPTIONS = ".options klu reltol=1e-3"
+
+
 def wrap(words, first, width=100):
     """Join words into SPICE lines no wider than width, continuing with '+'."""
     lines = [first]

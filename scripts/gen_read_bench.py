@@ -15,10 +15,6 @@ OPERATIONS = ["read", "read", "write", "read", "idle"]
 DESELECT_NS = FIRST_RISE_NS + PERIOD_NS * (len(OPERATIONS) - 1)
 STOP_NS = DESELECT_NS + 25.0
 STROBE_NS = 4.5
-# the whole-macro benches' reltol: against 1e-4 the split comes 1.4 % early and the source line's
-# rise 0.5 mV higher at tt (0.7 mV at ss), and a corner takes a third of the time (note "Run time
-# of the whole-macro benches")
-OPTIONS = ".options klu reltol=1e-3"
 
 
 def bus(name, width):
@@ -328,7 +324,8 @@ def deck():
              gen_netlists.wrap(copy_ports("DUT") + "SL0 SL1 SL2 SL3 VDDA VDD VSSH read_column".split(), "XDUT"),
              gen_netlists.wrap(copy_ports("REF") + "0 0 0 0 VDDAR VDDR VSSHR read_column".split(), "XREF"), ""]
     text += [initial_conditions(["xdut", "xref"]), ""]
-    text += [OPTIONS, ".csparam vhalf={vdd/2}", ".csparam vlow={0.1*vdd}", ".csparam vhigh={0.9*vdd}",
+    # against reltol 1e-4 the split comes 1.4 % early and the source line's rise 0.5 mV higher at tt
+    text += [gen_netlists.MACRO_OPTIONS, ".csparam vhalf={vdd/2}", ".csparam vlow={0.1*vdd}", ".csparam vhigh={0.9*vdd}",
              ".csparam vsupply={vdd}", ".control"]
     saves = ["v(xref.wl0)", "v(sl0)", "v(sl1)", "v(sl2)", "v(sl3)", "v(xdut.xr0.mk)", "v(xdut.xr0.hd)", "i(vvssh)",
              "v(sae_dut)", "v(wloff)"]

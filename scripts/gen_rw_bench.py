@@ -4,7 +4,7 @@ import argparse
 import pathlib
 
 import gen_read_bench
-from gen_netlists import SUPPLY_GROUPS, idle_rails
+from gen_netlists import MACRO_OPTIONS, SUPPLY_GROUPS, idle_rails
 
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
@@ -21,8 +21,6 @@ MAX_STEP_NS = 2
 # With VSSH wired, power at tt stopped at 256.6 ns with 'timestep too small' at a 2 ns and a
 # 1.5 ns maximum step and ran through at 1 ns (note "Timestep too small after a failed Newton attempt")
 POWER_MAX_STEP_NS = 1
-# KLU and the classic reltol take a whole-macro run from about an hour to about half that
-MACRO_OPTIONS = ".options klu reltol=1e-3"
 # The read-back benches start from the stored states (uic), not from an operating point held at
 # them: ngspice clears each initial condition's row against every node at every Newton load, so
 # that operating point took 203 s of the 282 s of a 40 ns whole-macro run alone (note "Run time
